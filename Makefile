@@ -2,16 +2,25 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
-PYTHON ?= python3
 CONFIGS ?= prims varactor_acc vco cp
 
-.PHONY: setup gds decks netlists rules check balance test signoff clean
+# the project's own environment inside the checkout; its bin goes first on PATH so that the python3 of the
+# signoff configurations' build and post commands, which signoff starts, is the venv's as well
+VENV := $(CURDIR)/.venv
+PYTHON := $(VENV)/bin/python3
+export VIRTUAL_ENV := $(VENV)
+export PATH := $(VENV)/bin:$(PATH)
 
-build/.installed: pyproject.toml
+.PHONY: setup gds decks netlists rules check balance characterised test signoff clean
+
+setup: $(VENV)/.installed
+
+$(PYTHON):
+	python3 -m venv $(VENV)
+
+$(VENV)/.installed: $(PYTHON) pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
-	mkdir -p build && touch $@
-
-setup: build/.installed
+	touch $@
 
 gds: setup
 	$(PYTHON) -m opaltank.build signoff/prims.toml
@@ -48,6 +57,10 @@ signoff: gds netlists
 	@for config in $(CONFIGS); do \
 	  signoff run signoff/$$config.toml || exit 1; \
 	done
+
+# the primitives' figures regenerated from the last prims run, against the committed ones
+characterised: setup
+	$(PYTHON) -m opaltank.characterised --out build/characterised.toml --compare design/characterised.toml
 
 clean:
 	rm -rf build spec

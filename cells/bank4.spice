@@ -1,4 +1,4 @@
-* netlist of bank4.sch, written by xschem through python -m opaltank.vco
+* netlist of bank4.sch, written by xschem through python3 -m opaltank.vco
 .subckt bank4 OUTP OUTN B0 B1 B2 B3 VDD VSS
 *.PININFO OUTP:B OUTN:B B0:I B1:I B2:I B3:I VDD:B VSS:B
 XCP3_0 OUTP X3_0 cap_cmim w=5.2u l=5.2u m=1

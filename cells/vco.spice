@@ -1,4 +1,4 @@
-* netlist of vco.sch, written by xschem through python -m opaltank.vco
+* netlist of vco.sch, written by xschem through python3 -m opaltank.vco
 .subckt vco VDD VSS OUTP OUTN VTUNE B0 B1 B2 B3 IBIAS
 *.PININFO VDD:B VSS:B OUTP:B OUTN:B VTUNE:I B0:I B1:I B2:I B3:I IBIAS:I
 XMN1 OUTP OUTN VSS VSS sg13_lv_nmos w=105u l=0.13u ng=24 m=1

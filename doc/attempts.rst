@@ -211,7 +211,7 @@ Attempt 5 with the primitives' extracted figures
 ------------------------------------------------
 
 The primitives of build step 3 were characterised on their extracted netlists (``signoff run
-signoff/prims.toml``), and ``python -m opaltank.characterised`` compared the design's switch cell and
+signoff/prims.toml``), and ``python3 -m opaltank.characterised`` compared the design's switch cell and
 varactor there with the same benches on their schematics at tt and wrote the differences to
 ``design/characterised.toml``. For the 5.1 um unit and its 10 um switch: each tank side's MIM gains 1.1 fF of
 wiring, and the switch nodes X and Y gain 4.9 fF between them, which doubles the unit's off capacitance (5.8

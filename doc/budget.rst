@@ -3,7 +3,7 @@ CI time budget
 
 CI runs ``.ci/run`` on a machine of 2 cores and must end within 60 minutes (design review R9), and no bench
 run may take more than 10 minutes (R10). Each bench is planned here by its simulated time and a rate measured on
-the VCO's schematic; ``python -m opaltank.budget`` reads this document and ``tests/test_budget.py`` fails when
+the VCO's schematic; ``python3 -m opaltank.budget`` reads this document and ``tests/test_budget.py`` fails when
 a run plans past 10 minutes or past its bench's own time-out, when CI plans past 60 minutes, when a bench that
 CI runs is missing here, or when the simulated time here differs from its deck's transient.
 
@@ -88,7 +88,7 @@ Plan
    vco fault nmos_quarter (the op bench at 5 corners),0.1
    cp (no bench yet),0.1
 
-With these figures the plan is 48.2 minutes (``python -m opaltank.budget``): each tune run 2.5 minutes,
+With these figures the plan is 48.2 minutes (``python3 -m opaltank.budget``): each tune run 2.5 minutes,
 supply 2.4, startup 1.75 and op 0.14 at the slowdown, well under 10. The benches still to come (the steps
 bench's 10 mismatch samples, phase noise, the charge pump's benches and the extracted VCO) must fit in the
 remaining 12 minutes of the plan, or shorten the benches above.

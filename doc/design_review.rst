@@ -57,10 +57,12 @@ Findings of the first review
      - serious
      - The schematic gives inductor2 its substrate pin on VSS. The VCO's own extracted netlist cuts out the
        inductor2 cell and inserts the lumped model. The checker fails a merged or missing tank net.
-     - ``python -m opaltank.check --balance`` totals each tank net's capacitance on Magic's extraction and fails
-       a merged or missing net (``make balance``: the tank pair, the switch cell and ``bank4`` agree within 0.09
-       %). The tile's own extraction with the lumped model is build step 6, pending as
-       ``opaltank:extraction:resim``.
+     - ``python3 -m opaltank.check --balance`` judges the wiring capacitance of OUTP against OUTN on Magic's
+       extraction, with the MIM and MOS devices left out, and fails a merged or missing net (``make balance``,
+       2026-12-24: the tank pair's wiring reads 58.684 against 58.596 fF, 0.15 %, and the switch cell and
+       ``bank4`` read equal). ``tests/test_balance.py`` holds a switch cell with 22 % more wiring on OUTP, which
+       the old rule on the totals passed at 0.58 % and the wiring rule fails. The tile's own extraction with the
+       lumped model is build step 6, pending as ``opaltank:extraction:resim``.
    * - R5
      - The PCell's lEstim is 33.303 pH whatever the geometry.
      - moderate
@@ -91,7 +93,7 @@ Findings of the first review
      - serious
      - The tank's varactor is an sg13_lv_pmos in its own n-well (second review, case 1), so no NMOS gate lies
        over NWell in the tank. The accumulation variant ties its bulk to the well in its schematic, so its LVS
-       fails openly. ``python -m opaltank.check`` fails any n-channel gate over NWell and reports the accumulation
+       fails openly. ``python3 -m opaltank.check`` fails any n-channel gate over NWell and reports the accumulation
        cells as the known exception.
      - ``signoff run signoff/varactor_acc.toml`` on 5 sizes: DRC clean, LVS open on every cell. Magic extracts
        no transistor at all from the nmos in the n-well, rather than one with its bulk on ``sub``, so only the
@@ -123,7 +125,7 @@ Findings of the first review
      - Every tuning figure is taken at 0.3, 0.6 and 0.9 V, and the varactor's C(V) is centred there.
      - The tune bench takes every code at VTUNE 0.3, 0.6 and 0.9 V. On the schematic the varactor moves code 0
        by 134 MHz at tt (study run of attempt 6), and the least overlap is 23.6 % at slow_hot_low. The laid-out
-       varactor is build step 3, pending as ``opaltank:prim:varactor``.
+       varactor (``varpmos_*``, 7 sizes) is DRC and LVS clean in ``signoff run signoff/prims.toml``.
    * - R13
      - The TopMetal2 wide-line spacing applied literally flags the inductor's own turns.
      - moderate
@@ -179,8 +181,8 @@ Cases of the second review
        gives 31.4, 109.4 and 122.1 fF. Fixed in the schematic: the VCO's varactor is the sg13_lv_pmos with its
        gate coupled from the tank through a cap_cmim and biased to VSS through rhigh, drain and source on
        VTUNE, n-well on VDD. This departs from the build step's text, which names the substrate NMOS. The
-       overlap row holds on the schematic, 23.6 % at slow_hot_low. The laid-out varactor stands in
-       ``opaltank:prim:varactor``.
+       overlap row holds on the schematic, 23.6 % at slow_hot_low. The laid-out varactor (``varpmos_*``) is DRC
+       and LVS clean in ``signoff run signoff/prims.toml``, and its row ``varactor_sense`` holds at every corner.
    * - 2
      - With the loop filter at 0 V the replica loop sees no current in the NMOS replica and turns the up source
        off, so the pump cannot leave 0 V.
@@ -239,3 +241,45 @@ These came up in build step 3 and are not part of either review.
        removes them, so processes that load it at once fail.
      - ``opaltank/pcells.py`` loads it with a temporary folder of its own.
      - ``tests/test_pcells.py`` checks the folder is restored; the race itself is not tested.
+
+Repairs after the review of the primitives, the bank and the schematic
+----------------------------------------------------------------------
+
+That review found the flow sound and asked for these repairs before the benches were changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - finding
+     - fix
+     - covered by
+   * - The Makefile installed the project into whichever python3 came first on PATH, so a second checkout
+       re-pointed the first one's package, and the kit's PCell library warned of a missing psutil on every load.
+     - The Makefile and ``.ci/run`` install into ``.venv`` inside the checkout and put its ``bin`` first on
+       PATH, so that the commands signoff starts run there too. psutil is a dependency.
+     - ``.ci/run`` on a clean clone with an empty HOME (README, Set-up).
+   * - Bad input ended in a traceback: an unknown cell, a cell of another configuration, a missing
+       configuration, an empty PDK_ROOT, and a study override with an unknown key, a word or a negative size.
+     - Each command prints one line naming the problem and exits non-zero. A cell that is not in the
+       configuration given is refused.
+     - ``tests/test_cli.py``, a case each.
+   * - The tank-net balance counted the MIM devices into each net's total, so a cell with 22 % more wiring on
+       OUTP passed at 0.58 %.
+     - The check judges the extracted wiring capacitance alone, within 2 %, and prints the totals with the
+       devices beside it.
+     - ``tests/test_balance.py``: the 22 % cell fails, wiring 1.9998 % apart passes and 2.0096 % fails with
+       either net heavier and the nets named in either order, and the earlier cases drawn 2 % apart on the
+       totals now fail at 3.39 % on their wiring.
+   * - The checker passed ``bank4`` with no centroid group.
+     - Each bit's MIM units form a group, found from the GDS through the switch under their bottom plates and the
+       B net on its gates, whose centroid must lie on the column's axis and middle row within one grid step.
+     - ``tests/test_check.py`` on drawn columns (5 nm passes, 6 nm fails) and on ``bank4`` (every bit 0.0 nm
+       off). The planted fault ``msb_unit_moved`` (one MSB unit a row down, bit 3 then 1230 nm off) is a
+       ``[[fault]]`` of ``signoff/prims.toml`` and is caught.
+   * - ``design/characterised.toml`` feeds the sizing but CI never regenerated it.
+     - ``make characterised`` regenerates it from the prims run into ``build/`` and fails when a figure differs
+       by more than one unit in its last printed digit, or a name, section or key differs. ``.ci/run`` calls it
+       after ``make signoff``.
+     - ``tests/test_characterised.py``: one unit inside passes and just past fails, in either direction,
+       and a renamed cell, a missing key or section and a missing or garbled file fail.

@@ -59,7 +59,7 @@ BENCHES = {"tune": tune, "supply": supply, "startup": startup}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m opaltank.benchpost")
+    parser = argparse.ArgumentParser(prog="python3 -m opaltank.benchpost")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)

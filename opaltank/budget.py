@@ -145,7 +145,7 @@ def check(text, root=Path(".")):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m opaltank.budget")
+    parser = argparse.ArgumentParser(prog="python3 -m opaltank.budget")
     parser.add_argument("doc", nargs="?", default=str(DOC))
     args = parser.parse_args(argv)
     path = Path(args.doc)

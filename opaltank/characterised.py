@@ -1,11 +1,13 @@
 """The primitives' extracted figures at tt, against their schematics, for the VCO's sizing."""
 import argparse
+import decimal
 import re
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
-from . import build, prims, spice, vco
+from . import build, prims, spice, tech, vco
 from .prims import switch, varactor
 
 SIGNOFF = Path("build/signoff/prims/spec")
@@ -105,7 +107,7 @@ def write(design_path=vco.DESIGN, folder=SIGNOFF, out=OUT):
     var_extra = [var_layout[f"c_{v}_ff"] - var_drawn[f"c_{v}_ff"] for v in ("03", "06", "09")]
 
     lines = [
-        "# written by python -m opaltank.characterised from the tt runs of signoff run signoff/prims.toml",
+        "# written by python3 -m opaltank.characterised from the tt runs of signoff run signoff/prims.toml",
         f"# ({folder}) and the same benches on the cells' schematics; do not edit",
         "",
         "[switch_cell]",
@@ -136,7 +138,7 @@ def overlay(netlist_text, figures, bits=4):
     """The VCO netlist with the extracted extras as capacitors, for the sizing study only: each stands for wiring
     the schematic does not draw and never enters a signed-off netlist."""
     extra = figures["switch_cell"]
-    lines = ["* extracted extras of the primitives (python -m opaltank.characterised), for the study only"]
+    lines = ["* extracted extras of the primitives (python3 -m opaltank.characterised), for the study only"]
     for bit in range(bits):
         for index in range(2 ** bit):
             for side, tank, node in (("p", "OUTP", f"X{bit}"), ("n", "OUTN", f"Y{bit}")):
@@ -153,17 +155,89 @@ def overlay(netlist_text, figures, bits=4):
     return text
 
 
+def compare(new, committed, digits=4):
+    """Where the figures of new differ from committed: a section, key or cell name that is not the same, or a
+    value more than one unit of the committed value's last printed digit away (digits significant figures, as
+    write prints them). A file that can't be read or parsed raises CharacterisedError."""
+    def read(path):
+        try:
+            return tomllib.loads(Path(path).read_text(), parse_float=decimal.Decimal)
+        except OSError as error:
+            raise CharacterisedError(f"can't read {path}: {error.strerror}") from None
+        except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+            raise CharacterisedError(f"{path} does not parse: {error}") from None
+
+    def is_number(value):
+        return isinstance(value, (int, decimal.Decimal)) and not isinstance(value, bool)
+
+    differences = []
+
+    def walk(name, ours, theirs):
+        if isinstance(ours, dict) and isinstance(theirs, dict):
+            prefix = f"{name}." if name else ""
+            for key in sorted(theirs.keys() - ours.keys()):
+                differences.append(f"{prefix}{key} is missing from {new}")
+            for key in sorted(ours.keys() - theirs.keys()):
+                differences.append(f"{prefix}{key} is not in {committed}")
+            for key in sorted(theirs.keys() & ours.keys()):
+                walk(prefix + key, ours[key], theirs[key])
+        elif isinstance(ours, list) and isinstance(theirs, list):
+            if len(ours) != len(theirs):
+                differences.append(f"{name} has {len(ours)} values against {len(theirs)} committed")
+                return
+            for index, (mine, reference) in enumerate(zip(ours, theirs)):
+                walk(f"{name}[{index}]", mine, reference)
+        elif is_number(ours) and is_number(theirs):
+            value, reference = decimal.Decimal(ours), decimal.Decimal(theirs)
+            if not (value.is_finite() and reference.is_finite()):
+                differences.append(f"{name} = {ours} against {theirs} committed, not a finite number")
+                return
+            # the unit follows from the exponent, not from the text: the g format drops trailing zeros, so a
+            # committed 60 stands for 60.00; a committed 0 is exact
+            unit = decimal.Decimal(0)
+            if reference != 0:
+                unit = decimal.Decimal(1).scaleb(reference.adjusted() - digits + 1)
+            if abs(value - reference) > unit:
+                differences.append(f"{name} = {ours} against {theirs} committed, more than {unit} apart")
+        elif type(ours) is not type(theirs) or ours != theirs:
+            differences.append(f"{name} = {ours!r} against {theirs!r} committed")
+
+    walk("", read(new), read(committed))
+    return differences
+
+
+def check(new, committed):
+    """Print the differences of new from committed and return the exit status."""
+    try:
+        differences = compare(new, committed)
+    except CharacterisedError as error:
+        print(f"error: {error}")
+        return 1
+    for line in differences:
+        print(f"differs: {line}")
+    if differences:
+        print(f"{new} does not match {committed}")
+        return 1
+    print(f"{new} matches {committed} to its printed digits")
+    return 0
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m opaltank.characterised")
+    parser = argparse.ArgumentParser(prog="python3 -m opaltank.characterised")
     parser.add_argument("--signoff", default=str(SIGNOFF), help="signoff's spec folder of the prims run")
     parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--compare", metavar="FILE", help="committed figures that the written ones must match")
     args = parser.parse_args(argv)
+    if args.compare and Path(args.compare).resolve() == Path(args.out).resolve():
+        parser.error("--compare names the file that --out writes; write the new figures elsewhere")
     try:
         path = write(folder=Path(args.signoff), out=Path(args.out))
-    except (CharacterisedError, spice.SimulationError) as error:
+    except (CharacterisedError, spice.SimulationError, build.ConfigError, vco.DesignError, tech.KitError) as error:
         print(f"error: {error}")
         return 1
     print(path.read_text(), end="")
+    if args.compare:
+        return check(path, Path(args.compare))
     return 0
 
 

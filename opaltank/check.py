@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import tech
-from .prims import mim
+from .prims import bank4, mim
 
 GRID_NM = tech.GRID_NM
 ACCUMULATION_PREFIX = "varacc_"
@@ -22,6 +22,7 @@ STACK = ["Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3
          "Metal5", "TopVia1", "TopMetal1", "Vmim"]
 LABELLED = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 MIM_ROLES = {"C": "active", "CD": "dummy"}
+BANK_BITS = {f"bit{bit}": f"B{bit}" for bit in range(bank4.BITS)}
 
 
 class Unreadable(RuntimeError):
@@ -80,8 +81,9 @@ def groups_of(name):
         return {"mirror": {"MR": "IBIAS", "MT": "TAIL"}}
     if name.startswith("mim_"):
         return {"array": MIM_ROLES}
-    # the bank's bits are centred on its middle row, but the checker does not yet group switch cells by bit
-    if name.startswith(("swcell_", "varpmos_", "bank4", ACCUMULATION_PREFIX)):
+    if name.startswith(bank4.NAME_PREFIX):
+        return {"bits": BANK_BITS}
+    if name.startswith(("swcell_", "varpmos_", ACCUMULATION_PREFIX)):
         return {}
     if name.startswith(RINGED_PREFIX):
         size = ringed_size(name)
@@ -231,6 +233,9 @@ def check_centroids(report, extraction, groups, record=None):
         report.add("centroid", PASS, "no common-centroid group in this kind of cell")
         return
     for group, roles in groups.items():
+        if roles is BANK_BITS:
+            check_bits(report, extraction, group, roles, record)
+            continue
         if roles is MIM_ROLES:
             found, stray = mim_roles(extraction)
             noun, stray_text = "units", f"{stray} MIM units with an unconnected plate"
@@ -266,17 +271,79 @@ def check_centroids(report, extraction, groups, record=None):
             compare_record(report, group, found, centres, record)
 
 
+def bit_units(extraction, roles):
+    """MIM units of each bit, by the B net on the gates of the switch under their bottom plate."""
+    controls = {}
+    poly = extraction.regions["GatPoly"]
+    for gate in extraction.gate.each():
+        gate_nets = extraction.net_names(poly, gate.bbox().center())
+        for net in extraction.side_nets(gate):
+            controls.setdefault(net, set()).update(gate_nets)
+
+    found = {role: [] for role in roles}
+    stray = 0
+    for unit in extraction.regions["MIM"].merged().each():
+        bottom = extraction.net_names(extraction.regions["Metal5"], unit.bbox().center())
+        reached = set().union(*(controls.get(net, set()) for net in bottom))
+        hits = [role for role, net in roles.items() if net in reached]
+        if len(hits) == 1:
+            found[hits[0]].append(unit)
+        else:
+            stray += 1
+    return found, stray
+
+
+def check_bits(report, extraction, group, roles, record=None):
+    """Each bit's MIM units centred on the bank's column: on its axis and its middle row."""
+    found, stray = bit_units(extraction, roles)
+    if stray:
+        report.add("centroid", FAIL, f"{group}: {stray} MIM units reach the switch of no one bit")
+        return
+    missing = [role for role, units in found.items() if not units]
+    if missing:
+        report.add("centroid", FAIL, f"{group}: no units of {' or '.join(missing)} found in the layout")
+        return
+
+    # the axis halves the column's width; the middle row has as many units above it as below
+    points = [unit.bbox().center() for units in found.values() for unit in units]
+    xs = [p.x for p in points]
+    ys = sorted(p.y for p in points)
+    half = len(ys) // 2
+    middle = ys[half] if len(ys) % 2 else (ys[half - 1] + ys[half]) / 2
+    axis = (min(xs) + max(xs)) / 2
+
+    centres = {}
+    for role, units in found.items():
+        x, y = centroid(units)
+        centres[role] = x, y
+        dx, dy = x - axis, y - middle
+        worst = max(abs(dx), abs(dy))
+        where = (f"{role} ({len(units)} MIM units): {dx:+.1f} nm x, {dy:+.1f} nm y from the column centre at "
+                 f"{axis:.1f}, {middle:.1f} nm")
+        if worst > GRID_NM:
+            report.add("centroid", FAIL, f"{where}; off the column centre by {worst:.1f} nm, more than {GRID_NM} nm")
+        else:
+            report.add("centroid", PASS, f"{where}; within {GRID_NM} nm")
+    if record is not None:
+        compare_record(report, group, found, centres, record)
+
+
 def compare_record(report, group, found, centres, record):
-    """The generator's own account of the same devices, set beside what the layout shows; it never decides."""
+    """The generator's own account of the same devices, set beside what the layout shows; it never decides.
+
+    A role that names a group of the record stands for all of that group's devices.
+    """
     notes = []
     for role, centre in centres.items():
-        units = [d for d in record.devices if d.name == role]
+        members = record.groups.get(role, [role])
+        units = [d for d in record.devices if d.name in members]
         if not units:
             notes.append(f"{role} absent from the record")
             continue
-        x, y = record.centroid(role)
-        shift = max(abs(x - centre[0]), abs(y - centre[1]))
         count = sum(d.fingers for d in units)
+        x = sum(d.x_nm * d.fingers for d in units) / count
+        y = sum(d.y_nm * d.fingers for d in units) / count
+        shift = max(abs(x - centre[0]), abs(y - centre[1]))
         notes.append(f"{role} {shift:.1f} nm off, {count} in the record against {len(found[role])}")
     report.add("record", "NOTE", f"{group}: " + "; ".join(notes))
 
@@ -654,9 +721,9 @@ class NetCapacitance:
 def tank_capacitance(circuit, nets):
     """Capacitance on each net, or the reason none can be given.
 
-    Counted: every C element with one terminal on the net, whatever the other, and every kit MIM device with a
-    plate on it, sized from its w and l. Transistors and other devices are counted apart and not summed, since
-    their capacitance lies in their models.
+    Wiring: every C element with one terminal on the net, whatever the other. Kit MIM devices with a plate on it
+    are sized from their w and l and kept apart from the wiring. Transistors, resistors and other devices are
+    only counted, since their capacitance lies in their models.
     """
     nodes = Nodes()
     for port in circuit.ports:
@@ -714,7 +781,10 @@ def tank_capacitance(circuit, nets):
 
 
 def balance(path, nets=TANK_NETS, tolerance=BALANCE_TOLERANCE):
-    """Equal capacitance on the two tank nets of an extracted netlist, within a share of their mean."""
+    """Equal wiring capacitance on the two tank nets of an extracted netlist, within a share of their mean.
+
+    The totals with the MIM devices are printed beside the verdict but do not decide it.
+    """
     report = Report(path=str(path))
     nets = tuple(nets)
     try:
@@ -728,7 +798,7 @@ def balance(path, nets=TANK_NETS, tolerance=BALANCE_TOLERANCE):
         report.add("balance", FAIL, reason)
         return report
     port_names = {fold(p) for p in circuit.ports}
-    bare = [t for t in totals.values() if t.total_ff <= 0]
+    bare = [t for t in totals.values() if t.wiring_ff <= 0]
     if bare:
         texts = []
         for net in bare:
@@ -736,29 +806,36 @@ def balance(path, nets=TANK_NETS, tolerance=BALANCE_TOLERANCE):
                 texts.append(f"{net.name} is a port that no element touches, as Magic leaves a port it merged "
                              "into another")
             else:
-                texts.append(f"{net.name} has no capacitance")
+                texts.append(f"{net.name} has no capacitance in its wiring")
         report.add("balance", FAIL, "; ".join(texts))
         return report
 
+    # judge the wiring alone, because the MIMs' share would hide a routing imbalance
     first, second = (totals[net] for net in nets)
-    mean = (first.total_ff + second.total_ff) / 2
-    apart = abs(first.total_ff - second.total_ff) / mean
-    text = f"{first.text()}, {second.text()}; apart by {100 * apart:.4f} % of their mean"
+    apart = spread(first.wiring_ff, second.wiring_ff)
+    verdict = (f"wiring {first.name} {first.wiring_ff:.3f} fF, {second.name} {second.wiring_ff:.3f} fF, apart by "
+               f"{100 * apart:.4f} % of their mean")
+    devices = (f"with devices {first.text()}, {second.text()}, apart by "
+               f"{100 * spread(first.total_ff, second.total_ff):.4f} % of their mean")
     if apart > tolerance:
-        report.add("balance", FAIL, f"{text}, more than {100 * tolerance:g} %")
+        report.add("balance", FAIL, f"{verdict}, more than {100 * tolerance:g} %; {devices}")
     else:
-        report.add("balance", PASS, f"{text}, within {100 * tolerance:g} %")
+        report.add("balance", PASS, f"{verdict}, within {100 * tolerance:g} %; {devices}")
     return report
 
 
+def spread(first, second):
+    return abs(first - second) / ((first + second) / 2)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m opaltank.check",
+    parser = argparse.ArgumentParser(prog="python3 -m opaltank.check",
                                      description="centroid, ring and well checks of primitive layouts; "
-                                                 "capacitance balance of the tank nets in extracted netlists")
+                                                 "wiring capacitance balance of the tank nets in extracted netlists")
     parser.add_argument("gds", nargs="*")
     parser.add_argument("--no-record", action="store_true", help="skip the comparison with the generator's record")
     parser.add_argument("--balance", nargs="+", default=[], metavar="NETLIST",
-                        help="extracted SPICE netlists whose two tank nets must carry equal capacitance")
+                        help="extracted SPICE netlists whose two tank nets must carry equal wiring capacitance")
     parser.add_argument("--nets", nargs=2, default=list(TANK_NETS), metavar=("FIRST", "SECOND"),
                         help="the two tank nets (default: %(default)s)")
     args = parser.parse_args(argv)

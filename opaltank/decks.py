@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import build, prims
+from . import build, prims, tech
 from .prims import pairs
 from .prims.common import deck_header
 
@@ -203,22 +203,32 @@ def startup():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m opaltank.decks")
+    parser = argparse.ArgumentParser(prog="python3 -m opaltank.decks")
     parser.add_argument("configs", nargs="*", default=["signoff/prims.toml", "signoff/varactor_acc.toml"])
     parser.add_argument("--benches", default="benches")
     args = parser.parse_args(argv)
     folder = Path(args.benches)
-    for config in args.configs:
-        cells = build.cells_of(config)
-        if any(c.startswith("xpair_") for c in cells):
-            (folder / "pair_cap.sp").write_text(pair_cap(cells))
-        for generator in prims.generators():
-            own = [c for c in cells if c.startswith(generator.prefix)]
-            if own and generator.bench:
-                (folder / f"{generator.bench_name}.sp").write_text(generator.bench(own))
-    (folder / "tune.sp").write_text(tune())
-    (folder / "supply.sp").write_text(supply())
-    (folder / "startup.sp").write_text(startup())
+
+    # read every configuration before writing a deck
+    try:
+        if not folder.is_dir():
+            raise build.ConfigError(f"no bench folder {folder}")
+        decks = {}
+        for config in args.configs:
+            cells = build.cells_of(config)
+            if any(c.startswith("xpair_") for c in cells):
+                decks["pair_cap.sp"] = pair_cap(cells)
+            for generator in prims.generators():
+                own = [c for c in cells if c.startswith(generator.prefix)]
+                if own and generator.bench:
+                    decks[f"{generator.bench_name}.sp"] = generator.bench(own)
+    except (ValueError, tech.KitError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    decks.update({"tune.sp": tune(), "supply.sp": supply(), "startup.sp": startup()})
+    for name, text in decks.items():
+        (folder / name).write_text(text)
     return 0
 
 

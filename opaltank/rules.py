@@ -211,7 +211,7 @@ def check_file(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m opaltank.rules",
+    parser = argparse.ArgumentParser(prog="python3 -m opaltank.rules",
                                      description="LU.b and the wide-line spacings of the kit, on GDS files")
     parser.add_argument("gds", nargs="+", help="GDS files; every top cell is checked")
     parser.add_argument("--limit", type=int, default=DEFAULT_LIMIT, help="markers printed per cell")

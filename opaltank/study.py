@@ -8,7 +8,7 @@ import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import benchpost, characterised, measure, spice, vco
+from . import benchpost, characterised, measure, spice, tech, vco
 
 LIMITS = Path("signoff/vco.limits.toml")
 BENCHES = ("op", "tune", "supply", "startup")
@@ -24,13 +24,31 @@ COLUMNS = ("gm_rp_min", "f_min_ghz", "f_max_ghz", "overlap_min_pct", "step_ratio
            "swing_min_vpp", "i_core_ma", "pushing_mhz_per_v", "t90_ns")
 
 
+class StudyError(ValueError):
+    pass
+
+
 def corners(limits=LIMITS):
     """The short-form corners of the specification, then the crossings of passives and transistors."""
+    limits = Path(limits)
+    if not limits.is_file():
+        raise StudyError(f"no limits file {limits}")
+    try:
+        rows = tomllib.loads(limits.read_text()).get("corner", [])
+    except tomllib.TOMLDecodeError as error:
+        raise StudyError(f"{limits}: {error}") from None
+    if not rows or not isinstance(rows, list) or not all(isinstance(row, dict) for row in rows):
+        raise StudyError(f"{limits} has no [[corner]] tables")
     table = {}
-    for corner in tomllib.loads(Path(limits).read_text())["corner"]:
-        table[corner["name"]] = dict(process=corner["process"], cap=corner.get("cap"), res=corner.get("res"),
-                                     vdd=corner["vdd"], temp=corner["temp"],
-                                     tm2_rsheet_ohm=corner["params"]["tm2_rsheet_ohm"])
+    for corner in rows:
+        try:
+            table[corner["name"]] = dict(process=corner["process"], cap=corner.get("cap"), res=corner.get("res"),
+                                         vdd=corner["vdd"], temp=corner["temp"],
+                                         tm2_rsheet_ohm=corner["params"]["tm2_rsheet_ohm"])
+        except KeyError as error:
+            raise StudyError(f"{limits}: corner {corner.get('name', '?')!r} has no {error}") from None
+        except TypeError:
+            raise StudyError(f"{limits}: corner {corner.get('name', '?')!r} has malformed params") from None
     table.update(CROSSINGS)
     return table
 
@@ -74,7 +92,8 @@ def study(overrides, names, benches, jobs, out, parasitics=None):
 
 
 def table_lines(results):
-    lines = ["corner " + " ".join(f"{c:>10.10}" for c in COLUMNS)]
+    first = max([len("corner")] + [len(name) for name in results])
+    lines = [f"{'corner':<{first}}  " + "  ".join(f"{c:>{len(c)}}" for c in COLUMNS)]
     for name, benches in results.items():
         merged = {}
         for result in benches.values():
@@ -82,8 +101,9 @@ def table_lines(results):
         cells = []
         for column in COLUMNS:
             value = merged.get(column)
-            cells.append(f"{value:10.4g}" if isinstance(value, float) else f"{'-':>10}")
-        lines.append(f"{name} " + " ".join(cells))
+            text = f"{value:.4g}" if isinstance(value, (int, float)) and not isinstance(value, bool) else "-"
+            cells.append(f"{text:>{len(column)}}")
+        lines.append(f"{name:<{first}}  " + "  ".join(cells))
         for bench, result in benches.items():
             if "error" in result:
                 lines.append(f"  {bench}: {result['error'].splitlines()[0] if result['error'] else 'error'}")
@@ -91,21 +111,44 @@ def table_lines(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m opaltank.study",
+    try:
+        table = corners()
+    except StudyError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    short = ", ".join(name for name in table if name not in CROSSINGS)
+    parser = argparse.ArgumentParser(prog="python3 -m opaltank.study",
                                      description="Run the VCO's benches on a design variant at chosen corners.")
-    parser.add_argument("--set", action="append", default=[], metavar="SECTION.KEY=VALUE")
-    parser.add_argument("--corners", default="tt,slow_cold_low,slow_hot_low,fast_cold_high,fast_hot_low")
-    parser.add_argument("--benches", default=",".join(BENCHES))
+    parser.add_argument("--set", action="append", default=[], metavar="SECTION.KEY=VALUE",
+                        help="change one size of design/vco.toml, for example core.nmos.width=105")
+    parser.add_argument("--corners", default="tt,slow_cold_low,slow_hot_low,fast_cold_high,fast_hot_low",
+                        help=f"comma-separated, from the specification's {short} "
+                             f"and the crossings {', '.join(CROSSINGS)} (default: %(default)s)")
+    parser.add_argument("--benches", default=",".join(BENCHES),
+                        help=f"comma-separated, from {', '.join(BENCHES)} (default: all)")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", required=True)
-    parser.add_argument("--parasitics", help="the primitives' extracted extras (python -m opaltank.characterised)")
+    parser.add_argument("--parasitics", help="the primitives' extracted extras (python3 -m opaltank.characterised)")
     args = parser.parse_args(argv)
     names = args.corners.split(",")
-    unknown = [n for n in names if n not in corners()]
+    unknown = [n for n in names if n not in table]
     benches = args.benches.split(",")
     if unknown or any(b not in BENCHES for b in benches):
         parser.error(f"unknown corner or bench: {unknown or benches}")
-    results = study(args.set, names, benches, args.jobs, args.out, args.parasitics)
+    if args.jobs < 1:
+        parser.error(f"--jobs {args.jobs} must be at least 1")
+
+    # overrides and kit before any netlist or simulation
+    try:
+        vco.load(vco.DESIGN, args.set)
+        tech.kit_root()
+        if args.parasitics and not Path(args.parasitics).is_file():
+            raise StudyError(f"no parasitics file {args.parasitics}")
+        results = study(args.set, names, benches, args.jobs, args.out, args.parasitics)
+    except (vco.DesignError, tech.KitError, StudyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     print("\n".join(table_lines(results)))
     return 0
 

@@ -20,16 +20,50 @@ def finding(report, name):
     return found[0]
 
 
-@pytest.mark.parametrize("case, status, apart", [
-    ("tank_outp_inside", check.PASS, "1.9998 %"),
-    ("tank_outp_past", check.FAIL, "2.0096 %"),
-    ("tank_outn_inside", check.PASS, "1.9998 %"),
-    ("tank_outn_past", check.FAIL, "2.0096 %"),
+# drawn 2 % apart on the totals with equal MIMs, which puts their wiring 3.39 % apart
+@pytest.mark.parametrize("case, wiring, totals", [
+    ("tank_outp_inside", "3.3882 %", "1.9998 %"),
+    ("tank_outp_past", "3.4047 %", "2.0096 %"),
+    ("tank_outn_inside", "3.3882 %", "1.9998 %"),
+    ("tank_outn_past", "3.4047 %", "2.0096 %"),
 ])
-def test_two_percent_of_the_mean_in_either_order(case, status, apart):
+def test_totals_within_two_percent_do_not_hide_the_wiring(case, wiring, totals):
     result = finding(check.balance(CASES / f"{case}.spice"), "balance")
+    assert result.status == check.FAIL, result.text
+    verdict, devices = result.text.split("; with devices ")
+    assert f"apart by {wiring} of their mean" in verdict
+    assert devices.endswith(f"apart by {totals} of their mean")
+
+
+@pytest.mark.parametrize("case, status, apart, totals", [
+    ("tank_wiring_outp_inside", check.PASS, "1.9998 %", "1.0991 %"),
+    ("tank_wiring_outp_past", check.FAIL, "2.0096 %", "1.1045 %"),
+    ("tank_wiring_outn_inside", check.PASS, "1.9998 %", "1.0991 %"),
+    ("tank_wiring_outn_past", check.FAIL, "2.0096 %", "1.1045 %"),
+])
+@pytest.mark.parametrize("nets", [("OUTP", "OUTN"), ("OUTN", "OUTP")])
+def test_two_percent_of_the_wiring_in_either_order(case, status, apart, totals, nets):
+    result = finding(check.balance(CASES / f"{case}.spice", nets), "balance")
     assert result.status == status, result.text
-    assert f"apart by {apart} of their mean" in result.text
+    verdict, devices = result.text.split("; with devices ")
+    assert verdict.startswith(f"wiring {nets[0]} ")
+    assert f"apart by {apart} of their mean" in verdict
+    assert devices.endswith(f"apart by {totals} of their mean")
+
+
+def test_wiring_heavier_by_22_percent_fails_though_the_totals_pass():
+    path = CASES / "tank_outp_wiring_22_percent.spice"
+    totals, _ = check.tank_capacitance(check.top_circuit(check.read_netlist(path), path), check.TANK_NETS)
+    outp, outn = totals["OUTP"], totals["OUTN"]
+    assert outp.wiring_ff == pytest.approx(1.22 * outn.wiring_ff, rel=1e-6)
+    assert outp.mim_ff == outn.mim_ff == pytest.approx(UNIT_FF, rel=1e-9)
+    assert check.spread(outp.total_ff, outn.total_ff) < check.BALANCE_TOLERANCE
+
+    result = finding(check.balance(path), "balance")
+    assert result.status == check.FAIL
+    # hand calculation: 0.248829 fF over a 1.255455 fF mean, and over 42.647455 fF with the MIMs
+    assert "wiring OUTP 1.380 fF, OUTN 1.131 fF, apart by 19.8198 % of their mean, more than 2 %" in result.text
+    assert "1 MIM device), apart by 0.5835 % of their mean" in result.text
 
 
 @pytest.mark.parametrize("case", ["tank_outp_past", "tank_outn_inside"])
@@ -85,6 +119,12 @@ def test_net_without_capacitance_fails():
     assert "OUTN has no capacitance" in result.text
 
 
+def test_net_with_a_mim_but_no_wiring_fails():
+    result = finding(check.balance(CASES / "tank_unwired.spice"), "balance")
+    assert result.status == check.FAIL
+    assert result.text == "OUTN has no capacitance in its wiring"
+
+
 @pytest.mark.parametrize("case, words", [
     ("tank_garbled", "capacitor C3 has no value that can be read"),
     ("tank_truncated", "its .ends is missing"),
@@ -119,8 +159,15 @@ def test_missing_file_fails(tmp_path, capsys):
 
 
 def test_one_bad_netlist_fails_the_run(capsys):
-    assert check.main(["--balance", str(CASES / "tank_outp_inside.spice"), str(CASES / "tank_outn_past.spice")]) == 1
-    assert "CHECK FAIL: 1 of 2 inputs failed: tank_outn_past" in capsys.readouterr().out
+    assert check.main(["--balance", str(CASES / "tank_wiring_outp_inside.spice"),
+                       str(CASES / "tank_wiring_outn_past.spice")]) == 1
+    assert "CHECK FAIL: 1 of 2 inputs failed: tank_wiring_outn_past" in capsys.readouterr().out
+
+
+def test_one_unbalanced_wiring_fails_the_run(capsys):
+    assert check.main(["--balance", str(CASES / "tank_wiring_outp_inside.spice"),
+                       str(CASES / "tank_wiring_outn_past.spice")]) == 1
+    assert "CHECK FAIL: 1 of 2 inputs failed: tank_wiring_outn_past" in capsys.readouterr().out
 
 
 def test_same_net_twice_is_refused():
@@ -130,7 +177,15 @@ def test_same_net_twice_is_refused():
 
 def test_other_net_names(tmp_path):
     path = tmp_path / "pair.spice"
-    path.write_text((CASES / "tank_outp_inside.spice").read_text().replace("OUTP", "TP").replace("OUTN", "TN"))
+    path.write_text((CASES / "tank_wiring_outp_inside.spice").read_text().replace("OUTP", "TP").replace("OUTN", "TN"))
+    assert check.main(["--balance", str(path), "--nets", "TP", "TN"]) == 0
+    assert finding(check.balance(path), "balance").text == "no net OUTP or OUTN in the netlist"
+
+
+def test_other_net_names_on_wiring(tmp_path):
+    path = tmp_path / "pair.spice"
+    text = (CASES / "tank_wiring_outp_inside.spice").read_text()
+    path.write_text(text.replace("OUTP", "TP").replace("OUTN", "TN"))
     assert check.main(["--balance", str(path), "--nets", "TP", "TN"]) == 0
     assert finding(check.balance(path), "balance").text == "no net OUTP or OUTN in the netlist"
 

@@ -89,3 +89,121 @@ def test_the_committed_figures_name_the_design_cells():
     cells = characterised.design_cells(vco.load(ROOT / "design" / "vco.toml"))
     assert figures["switch_cell"]["cell"] == cells["swcell_rf"]
     assert figures["varactor"]["cell"] == cells["varactor"]
+
+
+COMMITTED = """[switch_cell]
+cell = "swcell_s5200_w10500_f4_l130"
+con_ff = 21.25
+ron_ohm = 60
+# across X and Y
+across_extra_ff = 5.012e-05
+
+[varactor]
+cell = "varpmos_w2500_f10_l500_c15500"
+c_ff = [44.69, 102.7, 110.2]
+"""
+
+
+def compared(tmp_path, new_text, committed_text=COMMITTED):
+    new, committed = tmp_path / "new.toml", tmp_path / "committed.toml"
+    new.write_text(new_text)
+    committed.write_text(committed_text)
+    return characterised.compare(new, committed)
+
+
+def test_the_same_figures_match(tmp_path):
+    assert compared(tmp_path, COMMITTED.replace("# across X and Y\n", "")) == []
+
+
+@pytest.mark.parametrize("old, new", [
+    ("con_ff = 21.25", "con_ff = 21.26"),
+    ("con_ff = 21.25", "con_ff = 21.24"),
+    ("102.7,", "102.8,"),
+    ("102.7,", "102.6,"),
+    ("5.012e-05", "5.013e-05"),
+    ("ron_ohm = 60", "ron_ohm = 60.01"),
+])
+def test_one_unit_of_the_last_digit_is_inside(tmp_path, old, new):
+    assert compared(tmp_path, COMMITTED.replace(old, new)) == []
+
+
+@pytest.mark.parametrize("old, new, name", [
+    ("con_ff = 21.25", "con_ff = 21.2601", "switch_cell.con_ff"),
+    ("con_ff = 21.25", "con_ff = 21.2399", "switch_cell.con_ff"),
+    ("102.7,", "102.81,", "varactor.c_ff[1]"),
+    ("102.7,", "102.59,", "varactor.c_ff[1]"),
+    ("5.012e-05", "5.0131e-05", "switch_cell.across_extra_ff"),
+    # 60 stands for 60.00: the g format drops its trailing zeros
+    ("ron_ohm = 60", "ron_ohm = 60.02", "switch_cell.ron_ohm"),
+    ("ron_ohm = 60", "ron_ohm = nan", "switch_cell.ron_ohm"),
+])
+def test_past_one_unit_of_the_last_digit_differs(tmp_path, old, new, name):
+    differences = compared(tmp_path, COMMITTED.replace(old, new))
+    assert len(differences) == 1 and differences[0].startswith(name)
+
+
+def test_the_unit_is_the_committed_values(tmp_path):
+    # 9.999 is a tenth of a unit from a committed 10.00, but 10.01 is eleven units from a committed 9.999
+    assert compared(tmp_path, COMMITTED.replace("21.25", "9.999"), COMMITTED.replace("21.25", "10.00")) == []
+    assert compared(tmp_path, COMMITTED.replace("21.25", "10.01"), COMMITTED.replace("21.25", "9.999")) != []
+
+
+def test_a_committed_zero_is_exact(tmp_path):
+    zero = COMMITTED.replace("21.25", "0")
+    assert compared(tmp_path, zero, zero) == []
+    assert compared(tmp_path, COMMITTED.replace("21.25", "1e-09"), zero) != []
+
+
+@pytest.mark.parametrize("old, new", [
+    ("l130\"", "l150\""),
+    ('cell = "varpmos_w2500_f10_l500_c15500"', 'cell = "varpmos_w2500_f10_l500_c15000"'),
+    ('cell = "varpmos_w2500_f10_l500_c15500"', "cell = 15500"),
+    ("[44.69, 102.7, 110.2]", "[44.69, 102.7]"),
+    ("[44.69, 102.7, 110.2]", "44.69"),
+])
+def test_a_changed_name_or_shape_differs(tmp_path, old, new):
+    assert len(compared(tmp_path, COMMITTED.replace(old, new))) == 1
+
+
+def test_a_missing_or_extra_key_or_section_differs(tmp_path):
+    without_key = COMMITTED.replace("ron_ohm = 60\n", "")
+    assert compared(tmp_path, without_key) == [f"switch_cell.ron_ohm is missing from {tmp_path / 'new.toml'}"]
+    assert compared(tmp_path, COMMITTED, without_key) == [
+        f"switch_cell.ron_ohm is not in {tmp_path / 'committed.toml'}"]
+    without_section = COMMITTED.split("[varactor]")[0]
+    assert compared(tmp_path, without_section) == [f"varactor is missing from {tmp_path / 'new.toml'}"]
+    assert len(compared(tmp_path, "")) == 2
+
+
+@pytest.mark.parametrize("text", ["[switch_cell\ncon_ff = 21.25\n", "con_ff = 21.25 fF\n",
+                                  "[switch_cell]\ncon_ff = 21.25\ncon_ff = 21.26\n"])
+def test_a_garbled_file_fails(tmp_path, text):
+    with pytest.raises(characterised.CharacterisedError, match="does not parse"):
+        compared(tmp_path, text)
+    with pytest.raises(characterised.CharacterisedError, match="does not parse"):
+        compared(tmp_path, COMMITTED, text)
+
+
+def test_a_missing_file_fails(tmp_path):
+    (tmp_path / "committed.toml").write_text(COMMITTED)
+    with pytest.raises(characterised.CharacterisedError, match="can't read"):
+        characterised.compare(tmp_path / "new.toml", tmp_path / "committed.toml")
+    with pytest.raises(characterised.CharacterisedError, match="can't read"):
+        characterised.compare(tmp_path / "committed.toml", tmp_path / "absent.toml")
+
+
+def test_compare_sets_the_exit_status(tmp_path, monkeypatch, capsys):
+    def write(folder, out):
+        Path(out).write_text(COMMITTED.replace("21.25", "21.27"))
+        return Path(out)
+
+    monkeypatch.setattr(characterised, "write", write)
+    new, committed = tmp_path / "new.toml", tmp_path / "committed.toml"
+    committed.write_text(COMMITTED.replace("21.25", "21.26"))
+    assert characterised.main(["--out", str(new), "--compare", str(committed)]) == 0
+    committed.write_text(COMMITTED)
+    assert characterised.main(["--out", str(new), "--compare", str(committed)]) == 1
+    assert "differs: switch_cell.con_ff = 21.27 against 21.25 committed" in capsys.readouterr().out
+    assert characterised.main(["--out", str(new), "--compare", str(tmp_path / "absent.toml")]) == 1
+    with pytest.raises(SystemExit):
+        characterised.main(["--out", str(committed), "--compare", str(committed)])

@@ -1,8 +1,16 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from opaltank import build, check, tech
+from opaltank.prims import bank4
 
+ROOT = Path(__file__).resolve().parents[1]
 PAIR = "xpair_nmos_cc_w1000_f4_l130"
 INTERDIGITATED = "xpair_nmos_id_w1000_f4_l130"
 MIRROR = "mirror_pmos_r8_w1000_l130"
@@ -184,6 +192,154 @@ def test_mim_corner_unit_is_off_by_nine_eighths_of_a_pitch(tmp_path):
     assert "CD - C = +3375.0 nm x, +3375.0 nm y" in result.text
 
 
+ROW_PITCH = 4000
+
+
+def bank_row(sketch, y, bit, moves=None):
+    """One switch finger on the axis gated by B<bit>, its two sides stacked up to the bottom plates of a MIM unit on
+    each side; moves shifts the left or right unit off its plate's centre."""
+    moves = moves or {}
+    sketch.box("Activ", -500, y, 500, y + 1000)
+    sketch.box("GatPoly", -65, y - 200, 65, y + 1200)
+    sketch.box("GatPoly", -150, y + 1150, 150, y + 1500)
+    sketch.box("Cont", -80, y + 1270, 80, y + 1430)
+    sketch.box("Metal1", -150, y + 1230, 150, y + 1470)
+    sketch.label("Metal1", f"B{bit}", 0, y + 1350)
+    for sign, side, net in ((-1, "left", "OUTP"), (1, "right", "OUTN")):
+        left, right = sorted((sign * 150, sign * 400))
+        sketch.box("Cont", left + 40, y + 420, left + 200, y + 580)
+        for metal in ("Metal1", "Metal2", "Metal3", "Metal4"):
+            sketch.box(metal, left, y + 300, right, y + 900)
+        for cut in ("Via1", "Via2", "Via3", "Via4"):
+            sketch.box(cut, left + 40, y + 520, left + 200, y + 680)
+        plate = sorted((sign * 150, sign * 5300))
+        sketch.box("Metal5", plate[0], y - 800, plate[1], y + 1800)
+        dx, dy = moves.get(side, (0, 0))
+        x = sign * 4000 + dx
+        sketch.box("MIM", x - 1000, y - 500 + dy, x + 1000, y + 1500 + dy)
+        sketch.box("Vmim", x - 100, y + 400 + dy, x + 100, y + 600 + dy)
+        sketch.box("TopMetal1", x - 800, y - 300 + dy, x + 800, y + 1300 + dy)
+        sketch.label("TopMetal1", net, x, y + 500 + dy)
+
+
+def bank(rows=None, moves=None, shifts=None):
+    """The bank's column of rows, ROW_PITCH apart; moves and shifts are keyed by row."""
+    sketch = Sketch(bank4.NAME_PREFIX)
+    for row, bit in enumerate(bank4.row_bits() if rows is None else rows):
+        if bit is not None:
+            y = row * ROW_PITCH + (shifts or {}).get(row, 0)
+            bank_row(sketch, y, bit, (moves or {}).get(row))
+    return sketch
+
+
+def bit_findings(report):
+    found = [f for f in report.findings if f.check == "centroid"]
+    return {f.text.split(" ")[0]: f for f in found}
+
+
+def test_bank_bits_on_the_column_centre_pass(tmp_path):
+    found = bit_findings(judge(tmp_path, bank()))
+    assert sorted(found) == ["bit0", "bit1", "bit2", "bit3"]
+    for bit in range(bank4.BITS):
+        result = found[f"bit{bit}"]
+        assert result.status == check.PASS, result.text
+        assert f"({2 * 2 ** bit} MIM units): +0.0 nm x, +0.0 nm y from the column centre at 0.0, 28500.0 nm" \
+            in result.text
+
+
+# row 3 holds one of bit 1's two units, so a move of its left MIM shifts bit 1 by a quarter
+@pytest.mark.parametrize("move, status, worst", [
+    ((20, 0), check.PASS, None), ((0, 20), check.PASS, None), ((0, -20), check.PASS, None),
+    ((24, 0), check.FAIL, "6.0"), ((0, 24), check.FAIL, "6.0"), ((0, -24), check.FAIL, "6.0"),
+    ((24, 12), check.FAIL, "6.0"), ((12, 24), check.FAIL, "6.0"), ((12, -24), check.FAIL, "6.0"),
+])
+def test_bank_bit_one_grid_step_off_passes_and_past_it_fails(tmp_path, move, status, worst):
+    found = bit_findings(judge(tmp_path, bank(moves={3: {"left": move}})))
+    result = found["bit1"]
+    assert result.status == status, result.text
+    assert f"{move[0] / 4:+.1f} nm x, {move[1] / 4:+.1f} nm y from the column centre" in result.text
+    if worst:
+        assert f"off the column centre by {worst} nm, more than 5 nm" in result.text
+    for other in ("bit0", "bit2", "bit3"):
+        assert found[other].status == check.PASS, found[other].text
+
+
+@pytest.mark.parametrize("row, offset", [(0, -ROW_PITCH), (14, ROW_PITCH)])
+def test_bank_msb_unit_moved_a_row_fails_that_bit_alone(tmp_path, row, offset):
+    # one of bit 3's eight rows a pitch off moves its centroid an eighth of a pitch, 500 nm
+    found = bit_findings(judge(tmp_path, bank(shifts={row: offset})))
+    assert found["bit3"].status == check.FAIL
+    assert f"+0.0 nm x, {offset / 8:+.1f} nm y from the column centre" in found["bit3"].text
+    for other in ("bit0", "bit1", "bit2"):
+        assert found[other].status == check.PASS, found[other].text
+
+
+def test_bank_without_a_bit_fails(tmp_path):
+    rows = [None if bit == 0 else bit for bit in bank4.row_bits()]
+    result = finding(judge(tmp_path, bank(rows)), "centroid")
+    assert result.status == check.FAIL
+    assert result.text == "bits: no units of bit0 found in the layout"
+
+
+def test_bank_unit_on_no_switch_fails(tmp_path):
+    sketch = bank()
+    sketch.box("Metal5", 20000, 0, 23000, 3000)
+    sketch.box("MIM", 20500, 500, 22500, 2500)
+    result = finding(judge(tmp_path, sketch), "centroid")
+    assert result.status == check.FAIL
+    assert result.text == "bits: 1 MIM units reach the switch of no one bit"
+
+
+def test_bank_unit_on_two_bits_fails(tmp_path):
+    # rows 6 and 7 (bits 3 and 0) share their left plates
+    sketch = bank()
+    sketch.box("Metal5", -5300, 6 * ROW_PITCH, -4800, 7 * ROW_PITCH)
+    result = finding(judge(tmp_path, sketch), "centroid")
+    assert result.status == check.FAIL
+    assert result.text == "bits: 2 MIM units reach the switch of no one bit"
+
+
+def test_generated_bank_agrees_with_its_record(tmp_path):
+    layout, _, _ = build.layout_of(bank4.NAME_PREFIX)
+    path = tmp_path / "bank4.gds"
+    layout.write(str(path))
+    report = check.check_file(path)
+    assert not report.failed and report.judged, report.lines()
+    found = bit_findings(report)
+    for bit in range(bank4.BITS):
+        assert f"({2 * 2 ** bit} MIM units): +0.0 nm x, +0.0 nm y" in found[f"bit{bit}"].text
+    note = finding(report, "record").text
+    for bit in range(bank4.BITS):
+        assert f"bit{bit} 0.0 nm off, {2 * 2 ** bit} in the record against {2 * 2 ** bit}" in note
+
+
+def checked_copy(tmp_path, patch=None):
+    """The bank built and checked in a copy of the project, with a planted bug applied first if given."""
+    copy = tmp_path / "copy"
+    for folder in ("opaltank", "design", "signoff"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    if patch:
+        done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=copy,
+                              capture_output=True, text=True, timeout=60)
+        assert done.returncode == 0, done.stdout + done.stderr
+    env = dict(os.environ, PYTHONPATH=str(copy))
+    done = subprocess.run([sys.executable, "-m", "opaltank.build", "signoff/prims.toml", "bank4"], cwd=copy, env=env,
+                          capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return subprocess.run([sys.executable, "-m", "opaltank.check", "build/gds/bank4.gds"], cwd=copy, env=env,
+                          capture_output=True, text=True, timeout=600)
+
+
+def test_msb_unit_moved_fault_fails_the_bit_groups(tmp_path):
+    clean = checked_copy(tmp_path / "clean")
+    assert clean.returncode == 0 and "CHECK PASS: 1 inputs" in clean.stdout, clean.stdout + clean.stderr
+    planted = checked_copy(tmp_path / "planted", "msb_unit_moved.patch")
+    assert planted.returncode == 1, planted.stdout + planted.stderr
+    assert "bank4 centroid FAIL bit3 (16 MIM units): +0.0 nm x, -1230.0 nm y" in planted.stdout
+    assert "off the column centre by 1230.0 nm" in planted.stdout
+    assert "bank4 centroid PASS bit2" in planted.stdout
+
+
 def ringed_pair(cut=None, metal_cut=None, name=INTERDIGITATED):
     sketch = Sketch(name)
     sketch.finger(0, 0, "S", "OUTP")
@@ -342,7 +498,8 @@ def test_one_bad_layout_fails_the_run(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("name", ["xpair_nmos_cc_w2000_f8_l130", "mirror_pmos_r10_w290_l135", "mim_a2x1_s5100",
-                                  "tankpair_w2000_f8_l130_s5100", "ringed_n_gleft3000_mirror_pmos_r16_w2000_l130"])
+                                  "tankpair_w2000_f8_l130_s5100", "ringed_n_gleft3000_mirror_pmos_r16_w2000_l130",
+                                  "bank4"])
 def test_generated_cells_pass_and_agree_with_their_record(tmp_path, name):
     layout, cell, _ = build.layout_of(name)
     path = tmp_path / f"{name}.gds"

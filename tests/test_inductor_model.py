@@ -24,7 +24,7 @@ TTM1 = 2e-6
 def library_header():
     """Geometry and output path named by the command in the committed library's header."""
     text = LIBRARY.read_text()
-    command = re.search(r"^\* command: python -m opaltank\.models\.inductor (.*)$", text, re.MULTILINE).group(1)
+    command = re.search(r"^\* command: python3 -m opaltank\.models\.inductor (.*)$", text, re.MULTILINE).group(1)
     arguments = inductor.parser().parse_args(command.split())
     geometry = inductor.Geometry(arguments.turns, arguments.width, arguments.spacing, arguments.diameter)
     return geometry, arguments.out

@@ -16,14 +16,19 @@ def test_corners_are_the_short_form_and_the_crossings():
 
 
 def test_missing_limits_fail(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(study.StudyError, match="no limits file"):
         study.corners(tmp_path / "none.toml")
 
 
-def test_garbled_limits_fail(tmp_path):
+@pytest.mark.parametrize("text, message", [
+    ("[[corner]]\nname = \"tt\"\n", "corner 'tt' has no 'process'"),
+    ("[[corner]\nname = \"tt\"\n", "limits.toml"),
+    ("[[spec]]\nname = \"gm_rp\"\n", r"has no \[\[corner\]\]"),
+])
+def test_garbled_limits_fail(tmp_path, text, message):
     path = tmp_path / "limits.toml"
-    path.write_text("[[corner]]\nname = \"tt\"\n")
-    with pytest.raises(KeyError):
+    path.write_text(text)
+    with pytest.raises(study.StudyError, match=message):
         study.corners(path)
 
 

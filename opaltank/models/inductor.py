@@ -539,7 +539,7 @@ def series_impedance(elements, frequency, sheet_resistance=SHEET_RESISTANCE["typ
 # library file
 
 def command(geometry, out):
-    return (f"python -m opaltank.models.inductor --turns {geometry.turns} --width {geometry.width:g} "
+    return (f"python3 -m opaltank.models.inductor --turns {geometry.turns} --width {geometry.width:g} "
             f"--spacing {geometry.spacing:g} --diameter {geometry.diameter:g} --out {out}")
 
 
@@ -761,7 +761,7 @@ def report(geometry):
 
 
 def parser():
-    result = argparse.ArgumentParser(prog="python -m opaltank.models.inductor",
+    result = argparse.ArgumentParser(prog="python3 -m opaltank.models.inductor",
                                      description="Write or report the lumped model of an inductor2 spiral.")
     result.add_argument("--turns", type=int, required=True)
     result.add_argument("--width", type=float, required=True, help="um")

@@ -1,22 +1,102 @@
 # opal-tank
 
 opal-tank is a library of parameterised layout primitives for LC tanks on IHP SG13G2, written in Python on
-klayout.db. Every device is one of the kit's SG13_dev PCells. The primitives are proved on a 1.2 V complementary
-cross-coupled LC VCO near 5 GHz with a switched capacitor bank, and on a charge pump built from the same cells.
+klayout.db. Every device is one of the kit's SG13_dev PCells. The primitives are sized for a 1.2 V complementary
+cross-coupled LC VCO near 5 GHz with a switched capacitor bank. Each primitive is laid out, extracted and
+characterised by `signoff run signoff/prims.toml`, and the VCO is drawn as an xschem schematic and signed off on
+that schematic.
 
-## Commands
+Three parts are not built yet: the charge pump (benches and layout), the VCO's layout and its extraction, and the
+steps bench (fixed-seed mismatch runs on the bank's code steps). Their rows in `signoff/pending` keep the
+configurations `vco` and `cp` open.
 
-Both commands install the Python packages they need (klayout, numpy, scipy, pytest) on first use.
+## Set-up
+
+The project needs python3 (3.11 or later, with its venv module), ngspice, Magic, Netgen, KLayout, xschem, the
+machine's `signoff` command and the ihp-sg13g2 kit under `PDK_ROOT` (default `/opt/pdk`). The Makefile sets
+`PDK=ihp-sg13g2` and one thread for OpenMP and OpenBLAS.
+
+Two commands cover the normal work:
 
 | command | what it does |
 |---|---|
-| `make signoff` | builds every layout and schematic from source into `build/`, then runs `signoff run` on `signoff/prims.toml`, `signoff/varactor_acc.toml`, `signoff/vco.toml` and `signoff/cp.toml` |
-| `make test` | runs the tests |
+| `make signoff` | builds every layout and schematic from source into `build/`, then runs `signoff run` on `signoff/prims.toml`, `signoff/varactor_acc.toml`, `signoff/vco.toml` and `signoff/cp.toml` in that order |
+| `make test` | runs the tests with pytest |
 
-The project needs the machine's `signoff` command, ngspice, Magic, Netgen and KLayout, and the ihp-sg13g2 kit
-under `PDK_ROOT` (default `/opt/pdk`). The Makefile sets `PDK=ihp-sg13g2`. Only a last line of
-`SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of
-open items in `signoff/pending`, which `.ci/run` prints.
+On first use both create a virtual environment in the checkout (`python3 -m venv .venv`) and install the project
+into it in editable mode, with klayout, numpy, scipy, psutil and pytest. The install is repeated when
+`pyproject.toml` changes, and nothing outside the checkout is touched, so two checkouts on one machine never share
+an installed package. psutil is listed because the kit's PCell library imports it and prints a warning on every
+load without it.
+
+Every make target runs `.venv/bin/python3`. `signoff` runs on its own interpreter, but the commands it starts from
+a configuration (`python3 -m opaltank.benchpost`, `python3 -m opaltank.vco`) must run in the venv, so the Makefile
+puts `.venv/bin` first on `PATH`. Outside make, call `.venv/bin/python3 -m opaltank.X` or activate the venv first.
+Delete `.venv` to install afresh.
+
+Run times on 2 cores:
+
+| step | wall time |
+|---|---|
+| `make setup` (new `.venv`, empty pip cache) | 20 s |
+| `make test` (921 passed, 2 xfailed) | 110 s |
+| `make signoff` | 701 s (prims 103 s, varactor_acc 11 s, vco 587 s, cp under 1 s) |
+| `make characterised` | 1 s |
+| all of `.ci/run` | 846 s |
+
+These were measured on 2026-12-24 by `HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run` on a new clone of commit
+6a79d7e, with the uncommitted changes that bring in `.venv` and `make characterised` (Makefile, `.ci/run`,
+`.gitignore`, `pyproject.toml`, `opaltank/characterised.py`, `tests/test_characterised.py`) copied in and no other
+change. Each time is taken between the step headings that `.ci/run` prints, and the split of `make signoff`
+between its verdict lines.
+
+## Results and verdicts
+
+Every `signoff run` empties `build/signoff/CONFIG/` and writes its results there:
+
+| file | contents |
+|---|---|
+| `build/signoff/CONFIG/spec/table.md` | every row of the specification with its limit, worst value and corner, least and greatest value, and status |
+| `build/signoff/CONFIG/spec/values.csv` | every measured value with its row, corner and netlist (layout or schematic) |
+| `build/signoff/CONFIG/report.json` | the verdict, the figures and every check with its items |
+| `build/signoff/CONFIG/spec/BENCH/CORNER/` | each bench run's deck, netlists and ngspice log (`run.log`) |
+
+`make signoff` prints four verdicts. The last line of each configuration's run is that configuration's own
+verdict and says nothing about the others.
+
+| verdict | meaning |
+|---|---|
+| `SIGNOFF PASS` | every check passed or had nothing to judge, and only this verdict is signed off |
+| `SIGNOFF OPEN` | not signed off, but everything that failed is listed in `signoff/pending`, which `.ci/run` prints first |
+| any other | read `signoff help`; a run that exits non-zero stops `make signoff` at that configuration |
+
+The measured run above ended in `SIGNOFF PASS` for prims and `SIGNOFF OPEN` for varactor_acc, vco and cp.
+
+## Other targets
+
+| command | what it does |
+|---|---|
+| `make gds` | writes `build/gds/CELL.gds` and `build/schematic/CELL.spice` for every cell of `signoff/prims.toml` and `signoff/varactor_acc.toml` |
+| `make decks` | rewrites the committed bench decks in `benches/` (all but `op.sp`) from the configurations |
+| `make netlists` | rewrites the committed `cells/*.sch`, `cells/*.spice` and `opaltank/models/inductor2.lib` from `design/vco.toml` |
+| `make rules` | the project's own script for the kit's LU.b and wide-line spacings, on every built cell |
+| `make check` | the GDS checker: common centroids, closed tap rings and no n-channel gate over NWell |
+| `make balance` | the tank nets' capacitance balance on Magic's extraction of the tank pair, the design's switch cell and `bank4` |
+| `make characterised` | regenerates the primitives' figures from the last prims run into `build/characterised.toml` and compares them with `design/characterised.toml` |
+| `make clean` | removes `build/` and `spec/` (`.venv` stays) |
+| `bash .ci/run` | CI: checks the tools and the kit, prints the open items, then runs `make setup`, `make test`, `make decks netlists`, `make rules check balance`, `make signoff` and `make characterised`, and stops at the first failure |
+
+The decks in `benches/`, the schematics and netlists in `cells/` and the inductor model
+`opaltank/models/inductor2.lib` are generated and committed. After a change to a generator or to
+`design/vco.toml`, run `make decks netlists` and commit what they rewrite. `.ci/run` runs both and fails when any
+of these files then differs from the commit.
+
+`design/characterised.toml` is written by `python3 -m opaltank.characterised` and prints every figure to 4
+significant digits. `make characterised` needs the tt runs of a prims sign-off in `build/signoff/prims/spec`. It
+fails when a regenerated value differs from the committed one by more than one unit in the committed value's
+fourth significant digit, when a cell name differs, or when a section or key is missing or added on either side.
+When the figures move for a known reason, regenerate the committed file with `python3 -m opaltank.characterised`
+after a prims run and commit it.
 
 ## Layout
 
@@ -28,8 +108,8 @@ open items in `signoff/pending`, which `.ci/run` prints.
 | `opaltank/prims/` | primitives: cross-coupled pairs, the tail mirror, cap_cmim arrays, the bank's switch cell and the varactors, each with its schematic and characterisation deck |
 | `opaltank/netlists.py` | schematics of the primitives, written from their names alone |
 | `opaltank/build.py` | writes `build/gds/CELL.gds` and `build/schematic/CELL.spice` for every cell of a configuration |
-| `opaltank/decks.py` | generator of the committed bench decks in `benches/`, all but `op.sp`, which is written by hand |
-| `opaltank/models/inductor.py` | the lumped pi model of an inductor2 spiral, written to `opaltank/models/inductor2.lib`; `--report` prints its L, R, Q and Rp at each passive corner |
+| `opaltank/decks.py` | generator of the committed bench decks in `benches/`, all but `op.sp`, which has no generator |
+| `opaltank/models/inductor.py` | the lumped pi model of an inductor2 spiral, written to `opaltank/models/inductor2.lib` (see The inductor model below) |
 | `opaltank/vco.py` | the VCO's xschem schematic `cells/vco.sch`, its netlist `cells/vco.spice` (netlisted by xschem) and the inductor model, all from `design/vco.toml` |
 | `opaltank/spice.py` | runs one ngspice deck with the kit's corner libraries, one thread a run |
 | `opaltank/measure.py`, `opaltank/benchpost.py` | the figures of the tune, supply and startup benches from their waveforms, run by signoff after each run |
@@ -40,7 +120,7 @@ open items in `signoff/pending`, which `.ci/run` prints.
 | `opaltank/rules.py` | the project's own script for the kit's LU.b and wide-line spacings (`make rules`), TopMetal2's exempt inside IND |
 | `opaltank/budget.py` | reads `doc/budget.rst` and fails when a run plans past 10 minutes or CI past 60 |
 | `design/vco.toml` | the VCO's sizes, chosen by the study in `doc/attempts.rst` |
-| `design/characterised.toml` | the primitives' extracted figures at tt, written by `python -m opaltank.characterised` |
+| `design/characterised.toml` | the primitives' extracted figures at tt, written by `python3 -m opaltank.characterised` |
 | `signoff/` | configurations, the locked limits and `pending` |
 | `doc/` | design review table (`design_review.rst`), the sizing attempts (`attempts.rst`) and the CI time budget (`budget.rst`) |
 
@@ -65,7 +145,7 @@ bulk is tied by a closed ring of ptap1 (VSS) or ntap1 (VDD, inside one n-well).
 
 Sizes in a cell's name are in nm. Each primitive is swept in `signoff/prims.toml` and characterised there on
 its extracted netlist at the five short-form corners, by its own deck in `benches/` (generated by
-`python -m opaltank.decks`).
+`python3 -m opaltank.decks`).
 
 | cell | example | ports | drawn |
 |---|---|---|---|
@@ -82,15 +162,15 @@ The figures the sizing needs, at tt on the extracted netlists of `signoff run si
 mirror (1:30) delivers 7.9 % under its ratio with TAIL 0.3 V under VDD; the 5.1 um MIM unit reads 1.06 to 1.08
 times its area at 1.5 fF/um2; the design's switch cell (`swcell_s5200_w10500_f4_l130`) has 59.5 ohm on, 21.3 fF
 on and 6.0 fF off; the design's varactor (`varpmos_w2500_f10_l500_c15500`) gives 44.7, 102.7 and 110.2 fF from
-TANK at VTUNE 0.3, 0.6 and 0.9 V on the quasi-static model. `python -m opaltank.characterised` writes these
+TANK at VTUNE 0.3, 0.6 and 0.9 V on the quasi-static model. `python3 -m opaltank.characterised` writes these
 figures, and what the layout adds to the schematic, into `design/characterised.toml`, which
-`python -m opaltank.study --parasitics` adds to a variant's netlist.
+`python3 -m opaltank.study --parasitics` adds to a variant's netlist.
 
 ## The VCO's schematic
 
-`make netlists` (`python -m opaltank.vco`) writes `cells/vco.sch` and `cells/bank4.sch`, netlists them with xschem into `cells/vco.spice` and `cells/bank4.spice`
-and writes the inductor's model for the same geometry; all are generated and committed, and `.ci/run`
-fails when they differ from their generator. The VCO's ports are `VDD VSS OUTP OUTN VTUNE B0 B1 B2 B3 IBIAS`:
+`make netlists` (`python3 -m opaltank.vco`) writes `cells/vco.sch` and `cells/bank4.sch`, netlists them with
+xschem into `cells/vco.spice` and `cells/bank4.spice` and writes the inductor's model for the same geometry. The
+VCO's ports are `VDD VSS OUTP OUTN VTUNE B0 B1 B2 B3 IBIAS`:
 a complementary cross-coupled core (sg13_lv_nmos and sg13_lv_pmos), a PMOS tail mirrored from the current drawn
 out of IBIAS, a binary bank of 4 bits of cap_cmim and sg13_lv_nmos series switches with their bias devices, a
 sg13_lv_pmos varactor on each tank net coupled through a cap_cmim, and the kit's inductor2 with its substrate pin
@@ -98,3 +178,21 @@ on VSS, simulated by the lumped model. `signoff/vco.toml` holds the rows to this
 the tile is laid out. To try a variant at chosen corners:
 
     python3 -m opaltank.study --set varactor.coupling_side=15 --corners tt,slow_cold_low --jobs 2 --out /tmp/study
+
+## The inductor model
+
+`python3 -m opaltank.models.inductor` writes or prints the lumped pi model of an inductor2 spiral. The four
+geometry arguments are required, and at least one of `--out` and `--report` must be given.
+
+| argument | meaning |
+|---|---|
+| `--turns N` | number of turns |
+| `--width W` | trace width in um |
+| `--spacing S` | spacing between turns in um |
+| `--diameter D` | inner diameter in um |
+| `--out FILE` | writes the model library to FILE |
+| `--report` | prints the inductance and dc resistance of each part at typical and 27 C, then R_dc, R_ac, Q and Rp / 2 at 5 GHz at each passive corner (bcs, typical, wcs) and at -40, 27 and 125 C |
+
+For the design's coil in `design/vco.toml`:
+
+    python3 -m opaltank.models.inductor --turns 2 --width 12 --spacing 2.1 --diameter 168 --report
