@@ -3,6 +3,7 @@ export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 CONFIGS ?= prims varactor_acc vco cp
+FULL ?= vco_full
 
 # the project's own environment inside the checkout; its bin goes first on PATH so that the python3 of the
 # signoff configurations' build and post commands, which signoff starts, is the venv's as well
@@ -11,7 +12,7 @@ PYTHON := $(VENV)/bin/python3
 export VIRTUAL_ENV := $(VENV)
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: setup gds decks netlists rules check balance characterised test signoff clean
+.PHONY: setup gds decks netlists rules check balance characterised test signoff full clean
 
 setup: $(VENV)/.installed
 
@@ -55,6 +56,12 @@ test: setup
 
 signoff: gds netlists
 	@for config in $(CONFIGS); do \
+	  signoff run signoff/$$config.toml || exit 1; \
+	done
+
+# the full characterisation at every point of the specification range, outside CI
+full: gds netlists
+	@for config in $(FULL); do \
 	  signoff run signoff/$$config.toml || exit 1; \
 	done
 

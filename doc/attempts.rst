@@ -319,3 +319,55 @@ schematic, against 150. The core draws less than the tail mirror's 3 mA at every
 at most), so the tail is out of saturation, and the core's current, and with it the core's share of the tank
 capacitance, follows VDD (R3). The mismatch rows of the code steps have no bench yet (``opaltank:bench:steps``),
 and phase noise and the area wait for their benches and the tile.
+
+Full form on the schematic
+--------------------------
+
+Attempt 6's sizes, unchanged, on the benches that settle each state (design review, S1 to S4) and with the
+frequency corrected for the trapezoidal rule's lag. Run: ``make full``, that is ``signoff run
+signoff/vco_full.toml`` on the schematic, 2026-12-24, on 6 cores, 1223 s for the benches. Each corner runs at
+1.08 and 1.32 V and at -40 and 125 C; ``cb`` is bcs passives and ``cw`` wcs. ``Vox`` is the largest gate-oxide
+voltage and ``Vj`` the largest junction forward bias of the stress bench; Kvco is the least and largest slope
+over the five tuning voltages and every code.
+
+.. csv-table::
+   :header: point, gm_rp, f_min (GHz), f_max (GHz), overlap (%), step min, step max, swing (Vpp), I (mA), pushing (MHz/V), t90 (ns), Vox (V), Vj (V), Kvco (MHz/V)
+
+   "tt, -40 C, 1.08 V", 4.75, 4.644, 5.930, 70.5, 0.739, 1.354, 2.19, 1.87, 1037, 5.50, 1.542, 0.416, 130 to 360
+   "tt, -40 C, 1.32 V", 8.89, 4.524, 5.705, 43.2, 0.746, 1.344, 2.65, 2.40, 636, 5.55, 1.875, 0.555, 94 to 322
+   "tt, 125 C, 1.08 V", 4.72, 4.632, 5.879, 57.9, 0.743, 1.345, 2.03, 2.29, 838, 5.94, 1.521, 0.419, 116 to 331
+   "tt, 125 C, 1.32 V", 5.97, 4.534, 5.693, 38.5, 0.748, 1.344, 2.39, 2.76, 507, 6.63, 1.858, 0.538, 95 to 277
+   "ss_cw, -40 C, 1.08 V", 2.12, 4.657, 6.122, 51.4, 0.711, 1.404, 2.11, 1.81, 1112, 7.99, 1.552, 0.393, 129 to 385
+   "ss_cw, -40 C, 1.32 V", 6.61, 4.538, 5.871, 20.9, 0.720, 1.390, 2.59, 2.41, 739, 5.79, 1.873, 0.533, 91 to 322
+   "ss_cw, 125 C, 1.08 V", 2.94, 4.654, 6.083, 43.4, 0.720, 1.384, 1.93, 2.22, 890, 6.59, 1.530, 0.399, 127 to 348
+   "ss_cw, 125 C, 1.32 V", 4.70, 4.559, 5.875, 19.2, 0.723, 1.384, 2.29, 2.75, 593, 6.65, 1.844, 0.519, 92 to 291
+   "ss_cb, -40 C, 1.08 V", 2.90, 4.849, 6.132, 78.1, 0.750, 1.334, 2.21, 1.55, 1144, 6.68, 1.548, 0.393, 133 to 368
+   "ss_cb, -40 C, 1.32 V", 9.10, 4.711, 5.874, 45.3, 0.757, 1.324, 2.73, 2.14, 786, 5.36, 1.873, 0.535, 96 to 317
+   "ss_cb, 125 C, 1.08 V", 4.29, 4.836, 6.080, 66.6, 0.754, 1.322, 2.10, 1.91, 934, 5.73, 1.533, 0.403, 137 to 332
+   "ss_cb, 125 C, 1.32 V", 6.90, 4.714, 5.862, 42.8, 0.759, 1.319, 2.55, 2.47, 672, 6.20, 1.856, 0.529, 96 to 283
+   "ff_cw, -40 C, 1.08 V", 6.04, 4.453, 5.724, 65.2, 0.731, 1.368, 2.14, 2.20, 896, 5.47, 1.529, 0.440, 127 to 370
+   "ff_cw, -40 C, 1.32 V", 8.17, 4.355, 5.539, 41.9, 0.736, 1.366, 2.55, 2.67, 482, 5.95, 1.893, 0.573, 93 to 320
+   "ff_cw, 125 C, 1.08 V", 4.60, 4.447, 5.680, 50.4, 0.735, 1.362, 1.92, 2.63, 692, 6.37, 1.511, 0.431, 90 to 318
+   "ff_cw, 125 C, 1.32 V", 5.12, 4.381, 5.536, 32.5, 0.740, 1.362, 2.17, 2.97, 323, 6.85, 1.861, 0.541, 95 to 263
+   "ff_cb, -40 C, 1.08 V", 8.43, 4.621, 5.731, 94.4, 0.769, 1.304, 2.24, 1.94, 940, 5.06, 1.528, 0.440, 132 to 358
+   "ff_cb, -40 C, 1.32 V", 11.3, 4.504, 5.536, 72.5, 0.773, 1.303, 2.69, 2.41, 537, 5.55, 1.896, 0.576, 99 to 310
+   "ff_cb, 125 C, 1.08 V", 6.81, 4.604, 5.676, 76.7, 0.772, 1.297, 2.11, 2.33, 754, 5.74, 1.518, 0.438, 98 to 302
+   "ff_cb, 125 C, 1.32 V", 7.59, 4.506, 5.516, 61.9, 0.778, 1.296, 2.49, 2.75, 421, 6.44, 1.877, 0.557, 101 to 259
+
+The current at tt and 1.2 V is 2.32 mA. Four rows miss on the schematic:
+
+- f_min is 4.849 GHz at ss_cb, -40 C, 1.08 V and 4.836 GHz at ss_cb, 125 C, 1.08 V (limit 4.8), both with the
+  bcs passives, whose MIM capacitance is the least.
+- The overlap is 19.2 % at ss_cw, 125 C, 1.32 V and 20.9 % at ss_cw, -40 C, 1.32 V (limit 20). Both are at
+  1.32 V, where the swing is largest and the least Kvco falls to 91 to 92 MHz/V from 127 to 129 MHz/V at
+  1.08 V.
+- Every point at 1.32 V puts 1.84 to 1.90 V across a gate oxide (limit 1.65), on the off MSB switch from gate
+  to drain or on the varactor from gate to well, and every one of the 20 points forward-biases the pull-up's
+  drain of an off switch node by 0.39 to 0.58 V (limit 0.3).
+- Pushing, a stretch row, is 323 to 1144 MHz/V.
+
+The settled states move the figures of attempt 6's short-form table. The least overlap at the short-form corners
+is now 43.4 % at shl, where the unsettled states read 23.6 %, and f_min at scl 4.657 GHz for 4.655 GHz: the
+trapezoidal correction raises every frequency by about 0.2 %, and the settled states move each by up to a few
+MHz either way. The fwch crossing of the study is the point ff_cw, -40 C, 1.32 V here, where the overlap reads
+41.9 % for 12.4 %. The design closure that follows works from this table.

@@ -103,16 +103,19 @@ Findings of the first review
    * - R9
      - The planned CI runs were about 16 h on 2 cores.
      - serious
-     - CI runs the short form (5 corner points, 10 samples), states are stepped inside one transient, and the
-       budget is kept in simulated ns times a measured rate with a pytest on the planned total.
-     - The budget (CI time budget, Plan) plans 48.2 minutes one run after another on one core, at twice the
-       times measured here; ``tests/test_budget.py`` fails past 60.
+     - CI runs the short form (5 corner points, 10 samples), the codes are stepped inside each transient, and
+       the budget is kept in simulated ns times a measured rate with a pytest on the planned total.
+     - The budget (CI time budget, Plan) plans 42.0 minutes at twice the times measured here, with the bench
+       runs shared over the CI machine's 2 cores at rates measured two side by side; ``tests/test_budget.py``
+       fails past 60. Until the settled benches and the stress bench came in, the plan put every run one after
+       another on one core (48.2 minutes); on that count the benches of today plan 71.3 minutes, while the whole
+       short form of ``signoff/vco.toml`` took 740 s on 2 cores.
    * - R10
      - A tune bench as 48 separate transients took 38 minutes; signoff fails a run past its time-out.
      - serious
      - Every run is planned under 10 minutes by the measured rate, with ``minutes`` set per bench.
-     - The budget plans each run at twice its measured time: tune 2.5 minutes, supply 2.4, startup 1.75, op
-       0.14; ``tests/test_budget.py`` fails a run past 10 minutes or past its bench's ``minutes``.
+     - The budget plans each run at twice its measured time: tune 3.3 minutes, supply 3.5, startup 2.2, stress
+       1.2, op 0.17; ``tests/test_budget.py`` fails a run past 10 minutes or past its bench's ``minutes``.
    * - R11
      - A cascoded up source leaves 0.18 V at 0.9 V on 1.08 V and gives 6 to 11 % mismatch.
      - serious
@@ -283,3 +286,94 @@ That review found the flow sound and asked for these repairs before the benches 
        after ``make signoff``.
      - ``tests/test_characterised.py``: one unit inside passes and just past fails, in either direction,
        and a renamed cell, a missing key or section and a missing or garbled file fail.
+
+Cases of the review of the schematic
+------------------------------------
+
+The schematic was run again at the short-form corners before the tile, and four cases came out that the benches
+of that time could not see. Each is answered by a bench or a row. The figures below are from
+``signoff run signoff/vco.toml`` on the schematic, 2026-12-24, with the benches of this section, unless another
+run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - #
+     - case
+     - fix
+     - covered by
+   * - S1
+     - The varactor's gate is biased through 54 kOhm of rhigh and sees about 0.5 pF, so a step of VTUNE kicks it
+       and it decays with about 30 ns, while each state of the tune bench lasted 12 ns. At tt, code 7, VTUNE
+       stepped from 0.3 to 0.9 V, the frequency read 5.0680 GHz 8 to 12 ns after the step against 5.0507 GHz
+       held from the operating point.
+     - VTUNE never steps inside a run. The tune bench makes one run from its own operating point at each tuning
+       voltage, and the supply bench one at each VDD, each stepping the 16 codes. A run settles for 40 ns, and
+       each code holds 12 ns. A code step moves the off switch nodes' bias, so the frequency settles with it:
+       a study with 30 ns states put the worst residue at 1.6 MHz 12 ns after the step (code 7 to 8,
+       slow_cold_low) and 0.5 MHz after 15 ns.
+     - ``tests/test_vco_tune.py`` runs the tune bench's 0.9 V run at tt and the same state held from its
+       operating point for 140 ns. Code 7 must agree within 2 MHz; it read 5.06142 against 5.06145 GHz in the
+       test's run of 2026-12-24. The
+       least overlap, which the unsettled states pulled down to 23.6 %, reads 43.4 % at slow_hot_low.
+   * - S2
+     - At fast_cold_high, code 0, VTUNE 0.3 V, the off switch node X0 swings from 0.68 to 1.90 V on a 1.32 V
+       supply, forward-biasing the PMOS pull-up's drain by 0.58 V, with 1.90 V from gate to drain on the off
+       switch and 1.84 V from gate to well on the varactor, against the 1.65 V largest VGS of the SG13G2
+       Process Specification, sections 2.1 and 2.2.
+     - A stress bench (``benches/stress.sp`` with ``python3 -m opaltank.stress``) saves every node over 10 ns of
+       settled oscillation at codes 0 and 15 and VTUNE 0.3 and 0.9 V, finds every MOS of the netlist that
+       signoff simulates, and prints the largest gate-oxide voltage (gate to drain, source and bulk or well) and
+       the largest forward bias of any drain, source or well junction. Two rows of the project's own hold them,
+       ``device_voltage`` (at most 1.65 V) and ``junction_forward`` (at most 0.3 V).
+     - ``tests/test_stress.py``: 1.64 and 1.66 V on a gate, 0.29 and 0.31 V on a junction of either kind, the
+       worst of two devices and of two states in either order, a missing node, a missing or cut raw file, and
+       the figures against ngspice's own ``meas`` on the same run. Both rows fail on the design as it stands:
+       1.896 V on the off MSB switch, gate to drain, and 0.576 V on its pull-up's drain at fast_cold_high; at tt
+       the varactor's gate to well reads 1.694 V. They stand in ``signoff/pending``.
+   * - S3
+     - At slow_cold_low the tail's VSD is 15 mV, so the mirror never limits, and at tt, code 0, the core draws
+       1.83 to 2.40 mA from 1.08 to 1.32 V while the frequency moves from 5.824 to 5.636 GHz.
+     - None in the present topology at 1.08 V. The pushing row stays a stretch row, and the design closure of
+       the next step takes the core's share of the tank capacitance and a bias that does not follow VDD as its
+       levers.
+     - The supply bench, settled as in S1: 1112 MHz/V at slow_cold_low and 537 MHz/V at best, against 150.
+       Pending as ``opaltank:stretch:pushing``.
+   * - S4
+     - At slow_cold_low the varactor reads 34 fF flat from 0.2 to 0.4 V and 82.6 fF at 0.6 V, so Kvco changes
+       several times over the tuning range and three tuning points can't show it.
+     - The tune bench prints Kvco per code, the least and largest slope between adjacent tuning voltages
+       (``kvco_min_NN_mhz_per_v``, ``kvco_max_NN_mhz_per_v``). The short form in CI takes 0.3, 0.6 and 0.9 V;
+       the full form adds 0.45 and 0.75 V (``benches/tune_full.sp``), which the datasheet will use.
+     - ``tests/test_measure.py`` (Kvco in either order, a rise read as negative, a missing point). At
+       slow_cold_low, code 0, the short form reads 265 to 375 MHz/V and code 15 147 to 184 MHz/V. The full form's
+       figures are in Sizing attempts of the VCO, Full form on the schematic.
+   * - F1
+     - A lead of 100 um a side in series with the coil gives gm_rp 1.993 at slow_cold_low and f_high 5.182 GHz
+       at fast_cold_high with the primitives' extras.
+     - A written floorplan whose leads enter the model, and the design closed at the 20 points with margin for
+       the extraction, before the tile is drawn.
+     - Not built yet. Pending as ``opaltank:extraction:resim`` and the rows of ``vco_full``.
+
+Findings while repairing the benches
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - finding
+     - fix
+     - covered by
+   * - ngspice's trapezoidal rule lags the phase of an oscillation by about (2 pi f h)^2 / 12 per step, so at
+       the benches' 5 ps step every frequency read 0.21 % low at 5 GHz (10.6 MHz) and 0.3 % at 6 GHz. At tt,
+       code 7, VTUNE 0.9 V, the state held for 200 ns read 5.05084 GHz at 5 ps and 5.06076 GHz at 1.25 ps
+       (study runs of 2026-12-24).
+     - ``measure.frequency`` returns the frequency whose trapezoidal solution on the run's own time steps
+       advances by the measured phase. A finer step costs time the CI budget does not have, and in the same
+       study a 7 ps step saved only 15 % of the time and KLU was slower.
+     - ``tests/test_vco_tune.py``: the corrected 5 ps and 1.25 ps runs must agree within 1 MHz (5.06131 and
+       5.06130 GHz over 30 to 40 ns in the test's run of 2026-12-24), and the uncorrected 5 ps run must read
+       0.15 to 0.27 % low.
+       ``tests/test_measure.py`` recovers a known frequency from trapezoidal phase steps, even and uneven.

@@ -6,25 +6,45 @@ from pathlib import Path
 from . import decks, measure
 
 
-def tune(folder):
-    time, waves = measure.read_wrdata(Path(folder) / "tune.txt", ["vd"])
-    vd = waves["vd"]
+def _code_runs(folder, files, columns):
+    """Each run's waveforms, read once."""
+    return {key: measure.read_wrdata(Path(folder) / name, columns) for name, key in files}
+
+
+def tune(folder, tunes=None):
+    tunes = tunes or decks.TUNE["tunes"]
+    runs = _code_runs(folder, decks.tune_files(tunes), ["vd"])
     freq, amplitude = {}, {}
-    for code, vtune, _, start, end in decks.tune_states():
-        freq[(code, vtune)] = measure.frequency(time, vd, start, end)
-        amplitude[(code, vtune)] = measure.swing(time, vd, start, end)
-    figures = measure.tune_figures(freq, amplitude)
-    for (code, vtune), value in sorted(freq.items()):
-        print(f"code {code:2d} vtune {vtune:.1f}: {value / 1e9:.4f} GHz, {amplitude[(code, vtune)]:.3f} Vpp")
-    return {k: v for k, v in figures.items() if not isinstance(v, list)}
+    for vtune, (time, waves) in runs.items():
+        for code, start, end in decks.code_states():
+            freq[(code, vtune)] = measure.frequency(time, waves["vd"], start, end)
+            amplitude[(code, vtune)] = measure.swing(time, waves["vd"], start, end)
+    figures = measure.tune_figures({k: v for k, v in freq.items() if k[1] in decks.TUNES},
+                                   amplitude, tunes=decks.TUNES)
+    kvco = measure.kvco(freq, tunes)
+    for code in range(decks.CODES):
+        text = ", ".join(f"{freq[(code, v)] / 1e9:.4f}" for v in tunes)
+        least, largest = kvco[code]
+        print(f"code {code:2d}: {text} GHz at VTUNE {', '.join(f'{v:g}' for v in tunes)} V; "
+              f"least swing {min(amplitude[(code, v)] for v in tunes):.3f} Vpp; "
+              f"Kvco {least:.0f} to {largest:.0f} MHz/V")
+    figures = {k: v for k, v in figures.items() if not isinstance(v, list)}
+    figures["swing_min_vpp"] = min(amplitude.values())
+    for code, (least, largest) in kvco.items():
+        figures[f"kvco_min_{code:02d}_mhz_per_v"] = least
+        figures[f"kvco_max_{code:02d}_mhz_per_v"] = largest
+    figures["kvco_min_mhz_per_v"] = min(least for least, _ in kvco.values())
+    figures["kvco_max_mhz_per_v"] = max(largest for _, largest in kvco.values())
+    return figures
 
 
 def supply(folder):
-    time, waves = measure.read_wrdata(Path(folder) / "supply.txt", ["vd", "idd"])
+    runs = _code_runs(folder, decks.supply_files(), ["vd", "idd"])
     freq, current = {}, {}
-    for code, offset, _, start, end in decks.supply_states():
-        freq[(code, offset)] = measure.frequency(time, waves["vd"], start, end)
-        current[(code, offset)] = measure.mean_over(time, waves["idd"], start, end)
+    for offset, (time, waves) in runs.items():
+        for code, start, end in decks.code_states():
+            freq[(code, offset)] = measure.frequency(time, waves["vd"], start, end)
+            current[(code, offset)] = measure.mean_over(time, waves["idd"], start, end)
     low, mid, high = decks.SUPPLY["offsets"]
     pushing = [abs(freq[(c, high)] - freq[(c, low)]) / (high - low) / 1e6 for c in range(decks.CODES)]
     own = [current[(c, mid)] * 1e3 for c in range(decks.CODES)]
@@ -55,7 +75,11 @@ def startup(folder):
     return {"t90_ns": max(figures["t90_ns"])}
 
 
-BENCHES = {"tune": tune, "supply": supply, "startup": startup}
+def tune_full(folder):
+    return tune(folder, decks.TUNE["full"])
+
+
+BENCHES = {"tune": tune, "tune_full": tune_full, "supply": supply, "startup": startup}
 
 
 def main(argv=None):

@@ -1,4 +1,4 @@
-"""The CI time budget of doc/budget.rst, planned one run after another on one core."""
+"""The CI time budget of doc/budget.rst: the bench runs shared over the CI machine's cores, plus the fixed parts."""
 import argparse
 import csv
 import re
@@ -60,6 +60,12 @@ def read(text):
     slowdown = float(match.group(1))
     if slowdown < 1:
         raise BudgetError(f"a slowdown of {slowdown} would plan CI faster than it was measured")
+    match = re.search(r"^Cores of the CI machine: ([0-9]+)\s*$", text, re.MULTILINE)
+    if not match:
+        raise BudgetError("no line 'Cores of the CI machine: N'")
+    cores = int(match.group(1))
+    if cores < 1:
+        raise BudgetError("the CI machine needs one core at least")
     runs = []
     for row in _table(text, "Planned runs", RUN_COLUMNS):
         runs.append(dict(config=row["config"], bench=row["bench"], ns=_number(row, "ns"),
@@ -67,7 +73,7 @@ def read(text):
                          fixed_s=_number(row, "fixed_s")))
     parts = [dict(part=row["part"], minutes=_number(row, "minutes")) for row in _table(text, "Fixed parts",
                                                                                        PART_COLUMNS)]
-    return slowdown, runs, parts
+    return slowdown, cores, runs, parts
 
 
 def run_minutes(run, slowdown):
@@ -101,7 +107,7 @@ def _seconds(token, path):
 
 def check(text, root=Path(".")):
     """Problems with the budget (empty when it holds) and the planned CI minutes."""
-    slowdown, runs, parts = read(text)
+    slowdown, cores, runs, parts = read(text)
     problems = []
     listed = set()
     for run in runs:
@@ -137,7 +143,8 @@ def check(text, root=Path(".")):
             if timeout is not None and run_minutes(run, slowdown) > timeout:
                 problems.append(f"{config}.{run['bench']} plans {run_minutes(run, slowdown):.2f} min, over "
                                 f"its time-out of {timeout} min")
-    total = (sum(run["runs"] * run_minutes(run, slowdown) for run in runs)
+    # signoff keeps every core busy with a bench run, and each rate was measured with the runs side by side
+    total = (sum(run["runs"] * run_minutes(run, slowdown) for run in runs) / cores
              + slowdown * sum(part["minutes"] for part in parts))
     if total > CI_LIMIT_MIN:
         problems.append(f"CI plans {total:.1f} min, over {CI_LIMIT_MIN:g}")

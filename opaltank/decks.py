@@ -11,29 +11,44 @@ FREQUENCY_HZ = 1e9
 CODES = 16
 TUNES = (0.3, 0.6, 0.9)
 EDGE_NS = 0.05
-TUNE = dict(start_ns=30.0, state_ns=12.0, settle_ns=7.0)
-SUPPLY = dict(start_ns=30.0, state_ns=12.0, settle_ns=7.0, offsets=(-0.06, 0.0, 0.06))
-STARTUP = dict(codes=(0, 15), length_ns=200.0, kick_ua=200.0, step_ns=1.0)
 VCO_PORTS = "vdd 0 outp outn vtune b0 b1 b2 b3 ibias"
 
+# Each run starts from its own operating point and steps the 16 codes. The first 40 ns let the oscillation and the
+# varactor's gate bias settle. A code step kicks the off switch nodes' bias, so the frequency settles with it: 12 ns
+# after the step it is within 1.6 MHz at worst (7 to 8 at slow_cold_low), 15 ns after within 0.5 MHz.
+RUN = dict(settle_ns=40.0, state_ns=12.0, window_ns=6.0)
+# the full form adds 0.45 and 0.75 V for Kvco, which the short form in CI has no time for
+TUNE = dict(tunes=TUNES, full=(0.3, 0.45, 0.6, 0.75, 0.9))
+SUPPLY = dict(offsets=(-0.06, 0.0, 0.06), vtune=0.6)
+STARTUP = dict(codes=(0, 15), length_ns=200.0, kick_ua=200.0, step_ns=1.0)
+STRESS = dict(codes=(0, 15), tunes=(0.3, 0.9), settle_ns=50.0, window_ns=10.0)
 
-def tune_states():
-    """(code, vtune, start, measure-from, end) of every state of the tune bench, in seconds."""
+
+def run_ns():
+    return RUN["settle_ns"] + CODES * RUN["state_ns"]
+
+
+def code_states():
+    """(code, measure-from, end) of every code state of one run, in seconds from the run's start."""
     states = []
-    for index, (code, vtune) in enumerate((c, v) for c in range(CODES) for v in TUNES):
-        start = (TUNE["start_ns"] + index * TUNE["state_ns"]) * 1e-9
-        states.append((code, vtune, start, start + TUNE["settle_ns"] * 1e-9, start + TUNE["state_ns"] * 1e-9))
+    for code in range(CODES):
+        end = (RUN["settle_ns"] + (code + 1) * RUN["state_ns"]) * 1e-9
+        states.append((code, end - RUN["window_ns"] * 1e-9, end))
     return states
 
 
-def supply_states():
-    """(code, vdd offset, start, measure-from, end) of every state of the supply bench, in seconds."""
-    states = []
-    pairs = [(c, o) for c in range(CODES) for o in SUPPLY["offsets"]]
-    for index, (code, offset) in enumerate(pairs):
-        start = (SUPPLY["start_ns"] + index * SUPPLY["state_ns"]) * 1e-9
-        states.append((code, offset, start, start + SUPPLY["settle_ns"] * 1e-9, start + SUPPLY["state_ns"] * 1e-9))
-    return states
+def tune_files(tunes=None):
+    """(file, VTUNE) of each run of the tune bench."""
+    return [(f"tune{index}.txt", vtune) for index, vtune in enumerate(tunes or TUNE["tunes"])]
+
+
+def supply_files():
+    """(file, VDD offset) of each run of the supply bench."""
+    return [(f"supply{index}.txt", offset) for index, offset in enumerate(SUPPLY["offsets"])]
+
+
+def stress_labels():
+    return [f"code {code}, VTUNE {vtune} V" for code in STRESS["codes"] for vtune in STRESS["tunes"]]
 
 
 def _pwl(points):
@@ -52,19 +67,30 @@ def _bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def _code_sources(states):
-    """Sources of B0 to B3 that step through each state's code."""
+def _code_sources():
+    """Sources of B0 to B3 that step through the codes of one run."""
+    starts = [0.0] + [end for _, _, end in code_states()[:-1]]
     lines = []
     for bit in range(4):
-        points = [(state[2], "{supply}" if _bits(state[0])[bit] else "0") for state in states]
+        points = [(start, "{supply}" if _bits(code)[bit] else "0") for code, start in enumerate(starts)]
         lines.append(f"Vb{bit} b{bit} 0 " + _pwl(points))
     return lines
 
 
-def tune():
-    """Tune bench: 16 codes at three tuning voltages, as the states of one transient."""
-    states = tune_states()
-    end = states[-1][4]
+def _runs(changes, files, saved, measures):
+    """Control lines of one transient per run, each after its own change of a source or parameter."""
+    lines = ["set noaskquit", "save " + " ".join(saved)]
+    for change, name in zip(changes, files):
+        lines += change
+        lines.append(f"tran 2p {run_ns():.1f}n 0 5p")
+        lines += [f"let {vector} = {expression}" for vector, expression in measures]
+        lines += [f"wrdata {name} " + " ".join(vector for vector, _ in measures), "destroy all"]
+    return lines
+
+
+def tune(tunes=None):
+    """Tune bench: one run from its own operating point at each tuning voltage, stepping the 16 codes."""
+    files = tune_files(tunes)
     lines = [
         *deck_header("tune frequency and swing of the VCO at every code and tuning voltage"),
         "",
@@ -72,21 +98,14 @@ def tune():
         "Vdd vdd 0 {supply}",
         "Iref ibias 0 100u",
         "Ikick outn outp pwl(0 0 0.1n 200u 0.3n 0)",
-        "Vtune vtune 0 " + _pwl([(s[2], s[1]) for s in states]),
-    ]
-    lines += _code_sources(states)
-    lines += [
+        f"Vtune vtune 0 {files[0][1]}",
+        *_code_sources(),
         "",
         ".control",
-        "set noaskquit",
-        f"tran 2p {end * 1e9:.1f}n 0 5p",
-        "let vd = v(outp) - v(outn)",
-        "wrdata tune.txt vd",
-        ".endc",
-        ".end",
-        "",
     ]
-    return "\n".join(lines)
+    changes = [[]] + [[f"alter vtune dc = {vtune}"] for _, vtune in files[1:]]
+    lines += _runs(changes, [name for name, _ in files], ["outp", "outn"], [("vd", "v(outp) - v(outn)")])
+    return "\n".join(lines + [".endc", ".end", ""])
 
 
 def pair_cap(cells):
@@ -137,32 +156,25 @@ def pair_cap(cells):
 
 
 def supply():
-    """Supply bench: current and frequency at every code, at VDD and VDD -/+ 60 mV, VTUNE 0.6 V."""
-    states = supply_states()
-    end = states[-1][4]
+    """Supply bench: one run from its own operating point at VDD and VDD -/+ 60 mV, stepping the 16 codes."""
+    files = supply_files()
     lines = [
         *deck_header("supply core current and pushing of the VCO at every code"),
+        f".param offset = {files[0][1]}",
         "",
         f"Xdut {VCO_PORTS} vco",
-        "Vdd vdd 0 " + _pwl([(s[2], f"{{supply{s[1]:+g}}}") for s in states]),
+        "Vdd vdd 0 {supply + offset}",
         "Iref ibias 0 100u",
         "Ikick outn outp pwl(0 0 0.1n 200u 0.3n 0)",
-        "Vtune vtune 0 0.6",
-    ]
-    lines += _code_sources(states)
-    lines += [
+        f"Vtune vtune 0 {SUPPLY['vtune']}",
+        *_code_sources(),
         "",
         ".control",
-        "set noaskquit",
-        f"tran 2p {end * 1e9:.1f}n 0 5p",
-        "let vd = v(outp) - v(outn)",
-        "let idd = -i(vdd)",
-        "wrdata supply.txt vd idd",
-        ".endc",
-        ".end",
-        "",
     ]
-    return "\n".join(lines)
+    changes = [[]] + [[f"alterparam offset = {offset}", "reset"] for _, offset in files[1:]]
+    lines += _runs(changes, [name for name, _ in files], ["outp", "outn", "i(vdd)"],
+                   [("vd", "v(outp) - v(outn)"), ("idd", "-i(vdd)")])
+    return "\n".join(lines + [".endc", ".end", ""])
 
 
 def startup():
@@ -202,6 +214,36 @@ def startup():
     return "\n".join(lines)
 
 
+def stress():
+    """Stress bench: every MOS's terminals saved over settled oscillation at codes 0 and 15, VTUNE 0.3 and 0.9 V."""
+    settle, window = STRESS["settle_ns"], STRESS["window_ns"]
+    lines = [
+        *deck_header("stress gate-oxide and junction voltages of every MOS of the VCO on settled oscillation"),
+        *[f".param bit{bit} = 0" for bit in range(4)],
+        "",
+        f"Xdut {VCO_PORTS} vco",
+        "Vdd vdd 0 {supply}",
+        "Iref ibias 0 100u",
+        "Ikick outn outp pwl(0 0 0.1n 200u 0.3n 0)",
+        f"Vtune vtune 0 {STRESS['tunes'][0]}",
+        *[f"Vb{bit} b{bit} 0 {{bit{bit} * supply}}" for bit in range(4)],
+        "",
+        ".control",
+        "set noaskquit",
+    ]
+    index = 0
+    for code in STRESS["codes"]:
+        if code != STRESS["codes"][0]:
+            lines += [f"alterparam bit{bit} = {level}" for bit, level in enumerate(_bits(code))] + ["reset"]
+        for position, vtune in enumerate(STRESS["tunes"]):
+            if position:
+                lines.append(f"alter vtune dc = {vtune}")
+            # every node is saved, but only over the settled window
+            lines += [f"tran 2p {settle + window:g}n {settle:g}n 5p", f"write stress{index}.raw", "destroy all"]
+            index += 1
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m opaltank.decks")
     parser.add_argument("configs", nargs="*", default=["signoff/prims.toml", "signoff/varactor_acc.toml"])
@@ -226,7 +268,8 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    decks.update({"tune.sp": tune(), "supply.sp": supply(), "startup.sp": startup()})
+    decks.update({"tune.sp": tune(), "tune_full.sp": tune(TUNE["full"]), "supply.sp": supply(),
+                  "startup.sp": startup(), "stress.sp": stress()})
     for name, text in decks.items():
         (folder / name).write_text(text)
     return 0

@@ -48,10 +48,41 @@ def _window(crossings, start, end, periods):
 CYCLE_POINTS = 20
 
 
-def frequency(time, value, start, end, periods=20):
-    """Frequency from the last periods full cycles of value between start and end."""
+def frequency(time, value, start, end, periods=20, trapezoidal=True):
+    """Frequency from the last periods full cycles of value between start and end.
+
+    With trapezoidal, the frequency is the one whose trapezoidal-rule solution on the run's own time steps
+    advances by the measured phase, which takes out the integrator's lag of about (2 pi f h)^2 / 12.
+    """
     edges = _window(rising_crossings(time, value), start, end, periods)
-    return periods / (edges[-1] - edges[0])
+    measured = periods / (edges[-1] - edges[0])
+    if not trapezoidal:
+        return measured
+    inside = time[(time >= edges[0]) & (time <= edges[-1])]
+    return trapezoid_true_frequency(measured, np.diff(inside))
+
+
+def trapezoid_true_frequency(measured, steps):
+    """The frequency f whose trapezoidal-rule phase over steps, the sum of 2 atan(pi f h), equals measured times
+    their sum."""
+    steps = np.asarray(steps, dtype=float)
+    if len(steps) == 0 or np.any(steps <= 0):
+        raise MeasureError("no time steps to correct the frequency over")
+    target = 2 * math.pi * measured * steps.sum()
+    if np.max(math.pi * measured * steps) >= 0.5:
+        raise MeasureError(f"time steps up to {steps.max() * 1e12:.2f} ps are too long for "
+                           f"{measured / 1e9:.3f} GHz")
+
+    # Newton on the phase, which rises with f and is concave, so it approaches from below
+    value = measured
+    for _ in range(50):
+        phase = 2 * np.arctan(math.pi * value * steps).sum()
+        slope = (2 * math.pi * steps / (1 + (math.pi * value * steps) ** 2)).sum()
+        change = (target - phase) / slope
+        value += change
+        if abs(change) < 1e-9 * value:
+            return float(value)
+    raise MeasureError(f"the trapezoidal correction of {measured / 1e9:.4f} GHz does not converge")
 
 
 def swing(time, value, start, end, periods=10):
@@ -98,6 +129,21 @@ def tune_figures(freq, amplitude, codes=16, tunes=(0.3, 0.6, 0.9)):
         "swing_min_vpp": min(amplitude.values()),
         "steps_mhz": [s / 1e6 for s in steps],
     }
+
+
+def kvco(freq, tunes, codes=16):
+    """Least and largest fall of f per volt of VTUNE between adjacent tuning voltages, by code, in MHz/V."""
+    table = {}
+    for code in range(codes):
+        slopes = []
+        for low, high in zip(tunes[:-1], tunes[1:]):
+            if (code, low) not in freq or (code, high) not in freq:
+                raise MeasureError(f"no frequency at code {code}, VTUNE {low} or {high} V")
+            slopes.append((freq[(code, low)] - freq[(code, high)]) / (high - low) / 1e6)
+        if not slopes:
+            raise MeasureError("Kvco needs two tuning voltages at least")
+        table[code] = (min(slopes), max(slopes))
+    return table
 
 
 STARTUP_MIN_VPP = 0.6

@@ -2,16 +2,17 @@ import argparse
 import contextlib
 import io
 import json
+import shutil
 import sys
 import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import benchpost, characterised, measure, spice, tech, vco
+from . import benchpost, characterised, decks, measure, spice, stress, tech, vco
 
 LIMITS = Path("signoff/vco.limits.toml")
-BENCHES = ("op", "tune", "supply", "startup")
+BENCHES = ("op", "tune", "supply", "startup", "stress")
 
 # passives against transistors, from the full form's corners at its extreme supply and temperature
 CROSSINGS = {
@@ -21,7 +22,7 @@ CROSSINGS = {
     "ff_cw_hot_low": dict(process="ff", cap="wcs", res="wcs", vdd=1.08, temp=125, tm2_rsheet_ohm=0.0145),
 }
 COLUMNS = ("gm_rp_min", "f_min_ghz", "f_max_ghz", "overlap_min_pct", "step_ratio_min", "step_ratio_max",
-           "swing_min_vpp", "i_core_ma", "pushing_mhz_per_v", "t90_ns")
+           "swing_min_vpp", "i_core_ma", "pushing_mhz_per_v", "t90_ns", "device_voltage_v", "junction_forward_v")
 
 
 class StudyError(ValueError):
@@ -65,9 +66,13 @@ def _run(job):
             result = {"gm_rp_min": figures["gm_rp_min"][-1], "f0_ghz": figures["f0_ghz"]}
         else:
             with contextlib.redirect_stdout(io.StringIO()) as text:
-                result = getattr(benchpost, bench)(folder)
+                if bench == "stress":
+                    shutil.copy(netlists[-1], Path(folder) / "cells.spice")
+                    result = stress.post(folder, decks.stress_labels())
+                else:
+                    result = getattr(benchpost, bench)(folder)
             (Path(folder) / "post.log").write_text(text.getvalue())
-    except (spice.SimulationError, measure.MeasureError, KeyError) as error:
+    except (spice.SimulationError, measure.MeasureError, stress.StressError, KeyError) as error:
         result = {"error": str(error)[:400]}
     result["seconds"] = round(time.monotonic() - started, 1)
     return bench, name, result

@@ -13,8 +13,9 @@ def test_the_committed_budget_holds():
     assert 0 < total <= budget.CI_LIMIT_MIN
 
 
-def document(rows, parts=("setup,2",), slowdown="2"):
-    lines = [f"Slowdown of the CI machine: {slowdown}", "", ".. csv-table:: Planned runs",
+def document(rows, parts=("setup,2",), slowdown="2", cores="1"):
+    lines = [f"Slowdown of the CI machine: {slowdown}", f"Cores of the CI machine: {cores}", "",
+             ".. csv-table:: Planned runs",
              "   :header: config,bench,ns,runs,s_per_ns,fixed_s", ""]
     lines += [f"   {row}" for row in rows]
     lines += ["", ".. csv-table:: Fixed parts", "   :header: part,minutes", ""]
@@ -59,6 +60,24 @@ def test_ci_just_past_sixty_minutes_fails(project):
     assert problems == []
 
 
+def test_runs_are_shared_over_the_cores(project):
+    # 14 runs of 8.0 min over 2 cores and 4.1 minutes of fixed parts are 60.1 min
+    rows = ["x,long,600,14,0.4,0", "x,op,0,1,0,0"]
+    problems, total = budget.check(document(rows, parts=("setup,2.05",), cores="2"), project)
+    assert total == pytest.approx(60.1)
+    assert problems == ["CI plans 60.1 min, over 60"]
+    problems, total = budget.check(document(rows, parts=("setup,1.95",), cores="2"), project)
+    assert total == pytest.approx(59.9)
+    assert problems == []
+
+
+def test_fixed_parts_are_not_shared(project):
+    _, one = budget.check(document(["x,long,600,1,0.1,0", "x,op,0,1,0,0"], parts=("setup,10",)), project)
+    _, two = budget.check(document(["x,long,600,1,0.1,0", "x,op,0,1,0,0"], parts=("setup,10",), cores="2"),
+                          project)
+    assert one - two == pytest.approx(1.0)
+
+
 def test_a_run_past_its_own_time_out_fails(project):
     # the op bench allows 5 min; 2 * 160 s is 5.33 min
     problems, _ = budget.check(document(["x,long,600,1,0.1,0", "x,op,0,1,0,160"]), project)
@@ -94,6 +113,8 @@ def test_a_missing_deck_fails(project):
     (document(["x,long,six hundred,1,0.1,0"]), "is not a number"),
     (document(["x,long,600,1,-0.1,0"]), "is negative"),
     (document(["x,long,600,1,0.1,0"], slowdown="0.5"), "faster than it was measured"),
+    (document(["x,long,600,1,0.1,0"]).replace("Cores of the CI machine: 1\n", ""), "no line 'Cores"),
+    (document(["x,long,600,1,0.1,0"], cores="0"), "one core at least"),
     (document([]), "has no rows"),
 ])
 def test_garbled_budget_fails(project, text, message):

@@ -24,12 +24,17 @@ def sine(time, frequency, vpp, phase=0.0):
 
 
 def stepped_sine(time, schedule, vpp):
-    """Phase-continuous sine whose frequency changes at each (start, frequency) of schedule."""
+    """Phase-continuous sine whose frequency changes at each (start, frequency) of schedule, each step advancing
+    the phase as the trapezoidal rule does, by 2 atan(pi f h)."""
     frequency = np.full_like(time, schedule[0][1])
     for start, value in schedule:
         frequency[time >= start] = value
-    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(frequency[:-1] * np.diff(time))))
+    phase = np.concatenate(([0.0], np.cumsum(2 * np.arctan(np.pi * frequency[:-1] * np.diff(time)))))
     return vpp / 2 * np.sin(phase)
+
+
+def trapezoidal_sine(time, frequency, vpp):
+    return stepped_sine(time, [(0.0, frequency)], vpp)
 
 
 def growing_sine(time, vpp, step, centre, tau, frequency=5e9):
@@ -93,8 +98,36 @@ def test_read_wrdata_not_finite(tmp_path, word):
 def test_frequency_and_swing_of_a_known_sine():
     time = np.arange(0, 40 * NS, TIME_STEP)
     value = sine(time, 5.137e9, 0.84, phase=0.4)
-    assert measure.frequency(time, value, 7 * NS, 12 * NS) == pytest.approx(5.137e9, rel=1e-3)
+    assert measure.frequency(time, value, 7 * NS, 12 * NS, trapezoidal=False) == pytest.approx(5.137e9, rel=1e-4)
     assert measure.swing(time, value, 7 * NS, 12 * NS) == pytest.approx(0.84, rel=1e-2)
+
+
+@pytest.mark.parametrize("step", [5e-12, 2.5e-12])
+def test_frequency_takes_out_the_trapezoidal_lag(step):
+    time = np.arange(0, 40 * NS, step)
+    value = trapezoidal_sine(time, 5.137e9, 0.84)
+    raw = measure.frequency(time, value, 7 * NS, 12 * NS, trapezoidal=False)
+    assert 1 - raw / 5.137e9 == pytest.approx((2 * np.pi * 5.137e9 * step) ** 2 / 12, rel=0.02)
+    assert measure.frequency(time, value, 7 * NS, 12 * NS) == pytest.approx(5.137e9, rel=1e-6)
+
+
+def test_trapezoidal_correction_on_uneven_steps():
+    rng = np.random.default_rng(7)
+    steps = rng.uniform(2e-12, 5e-12, 4000)
+    true = 6.1e9
+    measured = 2 * np.arctan(np.pi * true * steps).sum() / (2 * np.pi * steps.sum())
+    assert measure.trapezoid_true_frequency(measured, steps) == pytest.approx(true, rel=1e-9)
+
+
+@pytest.mark.parametrize("steps", [[], [5e-12, 0.0], [5e-12, -1e-12]])
+def test_trapezoidal_correction_refuses_bad_steps(steps):
+    with pytest.raises(measure.MeasureError, match="no time steps"):
+        measure.trapezoid_true_frequency(5e9, steps)
+
+
+def test_trapezoidal_correction_refuses_a_step_near_a_period():
+    with pytest.raises(measure.MeasureError, match="too long"):
+        measure.trapezoid_true_frequency(5e9, [40e-12] * 10)
 
 
 def test_frequency_needs_enough_crossings():
@@ -303,20 +336,31 @@ def test_benchpost_startup_missing_file(tmp_path, capsys):
     assert "error: startup:" in capsys.readouterr().out
 
 
+def code_runs(folder, files, table, vpp=0.8, current=None):
+    """One waveform file per run in the layout of the bench decks, from f[(code, key)] of each run's key."""
+    states = decks.code_states()
+    time = np.arange(0, states[-1][2] + 0.1 * NS, TIME_STEP)
+    starts = [0.0] + [end for _, _, end in states[:-1]]
+    for name, key in files:
+        vd = stepped_sine(time, [(start, table[(code, key)]) for code, start in enumerate(starts)], vpp)
+        columns = [vd]
+        if current is not None:
+            idd = np.zeros_like(time)
+            for code, start in enumerate(starts):
+                idd[time >= start] = current[(code, key)]
+            columns.append(idd)
+        write_wrdata(folder / name, time, *columns)
+
+
 @pytest.mark.parametrize("pushing", [(60.0, 140.0), (140.0, 60.0)])
 def test_benchpost_supply_reports_the_larger_pushing(tmp_path, monkeypatch, capsys, pushing):
     monkeypatch.setattr(decks, "CODES", 2)
-    states = decks.supply_states()
-    assert len(states) == 6
-
-    schedule = [(start, 5.2e9 - code * 100 * MHZ + pushing[code] * MHZ * offset)
-                for code, offset, start, _, _ in states]
-    time = np.arange(0, states[-1][4] + 0.1 * NS, TIME_STEP)
-    vd = stepped_sine(time, schedule, 0.8)
-    idd = np.full_like(time, 3.1e-3)
-    for code, offset, start, _, end in states:
-        idd[(time >= start) & (time < end)] = (3.1e-3 + 0.4e-3 * code) * (1 + offset)
-    write_wrdata(tmp_path / "supply.txt", time, vd, idd)
+    files = decks.supply_files()
+    assert [offset for _, offset in files] == [-0.06, 0.0, 0.06]
+    freq = {(code, offset): 5.2e9 - code * 100 * MHZ + pushing[code] * MHZ * offset
+            for code in range(2) for _, offset in files}
+    current = {(code, offset): (3.1e-3 + 0.4e-3 * code) * (1 + offset) for code in range(2) for _, offset in files}
+    code_runs(tmp_path, files, freq, current=current)
 
     assert benchpost.main(["supply", str(tmp_path)]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
@@ -324,16 +368,70 @@ def test_benchpost_supply_reports_the_larger_pushing(tmp_path, monkeypatch, caps
     assert float(figures["i_core_ma"]) == pytest.approx(3.5, rel=1e-3)
 
 
-def test_benchpost_tune_on_the_real_schedule(tmp_path, capsys):
+def kvco_table(slopes):
+    """f at the five tuning voltages of the bench, falling by each code's slopes in MHz/V."""
     freq = tune_table()
-    states = decks.tune_states()
-    time = np.arange(0, states[-1][4] + 0.1 * NS, TIME_STEP)
-    vd = stepped_sine(time, [(start, freq[(code, vtune)]) for code, vtune, start, _, _ in states], 0.8)
-    write_wrdata(tmp_path / "tune.txt", time, vd)
+    tunes = decks.TUNE["full"]
+    for code in range(16):
+        top = freq[(code, 0.3)]
+        value = top
+        freq[(code, tunes[0])] = value
+        for (low, high), slope in zip(zip(tunes[:-1], tunes[1:]), slopes(code)):
+            value -= slope * (high - low) * MHZ
+            freq[(code, high)] = value
+    return freq
+
+
+def test_benchpost_tune_full_on_the_real_schedule(tmp_path, capsys):
+    freq = kvco_table(lambda code: [100.0 + code, 400.0, 300.0, 200.0])
+    code_runs(tmp_path, decks.tune_files(decks.TUNE["full"]), freq)
+
+    assert benchpost.main(["tune_full", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["f_max_ghz"]) == pytest.approx(freq[(0, 0.3)] / 1e9, rel=1e-6)
+    assert float(figures["f_min_ghz"]) == pytest.approx(freq[(15, 0.9)] / 1e9, rel=1e-6)
+    assert float(figures["swing_min_vpp"]) == pytest.approx(0.8, rel=1e-2)
+    assert float(figures["kvco_min_00_mhz_per_v"]) == pytest.approx(100.0, rel=1e-3)
+    assert float(figures["kvco_max_00_mhz_per_v"]) == pytest.approx(400.0, rel=1e-3)
+    assert float(figures["kvco_min_15_mhz_per_v"]) == pytest.approx(115.0, rel=1e-3)
+    assert float(figures["kvco_min_mhz_per_v"]) == pytest.approx(100.0, rel=1e-3)
+    assert float(figures["kvco_max_mhz_per_v"]) == pytest.approx(400.0, rel=1e-3)
+
+
+def test_benchpost_tune_short_form(tmp_path, capsys):
+    freq = kvco_table(lambda code: [100.0, 300.0, 200.0, 400.0])
+    assert decks.tune_files() == [("tune0.txt", 0.3), ("tune1.txt", 0.6), ("tune2.txt", 0.9)]
+    code_runs(tmp_path, decks.tune_files(), freq)
 
     assert benchpost.main(["tune", str(tmp_path)]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(figures["f_max_ghz"]) == pytest.approx(5.64, rel=1e-3)
-    assert float(figures["f_min_ghz"]) == pytest.approx(4.81, rel=1e-3)
-    assert float(figures["overlap_min_pct"]) == pytest.approx(60.0, abs=1.0)
-    assert float(figures["swing_min_vpp"]) == pytest.approx(0.8, rel=1e-2)
+    # 0.3 to 0.6 V falls by 15 + 45 MHz and 0.6 to 0.9 V by 30 + 60 MHz
+    assert float(figures["kvco_min_00_mhz_per_v"]) == pytest.approx(200.0, rel=1e-3)
+    assert float(figures["kvco_max_00_mhz_per_v"]) == pytest.approx(300.0, rel=1e-3)
+    assert float(figures["step_ratio_min"]) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_benchpost_tune_missing_run_fails(tmp_path, capsys):
+    freq = kvco_table(lambda code: [200.0] * 4)
+    code_runs(tmp_path, decks.tune_files(), freq)
+    (tmp_path / decks.tune_files()[1][0]).unlink()
+    assert benchpost.main(["tune", str(tmp_path)]) == 1
+    assert "error: tune: no waveform file" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("slopes", [(50.0, 300.0), (300.0, 50.0)])
+def test_kvco_least_and_largest_in_either_order(slopes):
+    tunes = (0.3, 0.6, 0.9)
+    freq = {(0, 0.3): 5.0e9, (0, 0.6): 5.0e9 - slopes[0] * 0.3 * MHZ}
+    freq[(0, 0.9)] = freq[(0, 0.6)] - slopes[1] * 0.3 * MHZ
+    assert measure.kvco(freq, tunes, codes=1)[0] == pytest.approx((50.0, 300.0))
+
+
+def test_kvco_rising_f_reads_negative():
+    freq = {(0, 0.3): 5.0e9, (0, 0.6): 5.03e9}
+    assert measure.kvco(freq, (0.3, 0.6), codes=1)[0] == pytest.approx((-100.0, -100.0))
+
+
+def test_kvco_missing_point_fails():
+    with pytest.raises(measure.MeasureError, match="no frequency at code 0"):
+        measure.kvco({(0, 0.3): 5e9}, (0.3, 0.6), codes=1)
