@@ -39,7 +39,7 @@ check: gds
 	$(PYTHON) -m opaltank.check build/gds/*.gds
 
 # the tank nets' capacitance balance, on Magic's extraction of the cells that carry both
-BALANCED ?= tankpair_w4375_f24_l130_s5200 swcell_s5200_w10500_f4_l130 bank4
+BALANCED ?= tankpair_w4375_f24_l130_s5300 swcell_s5300_w12000_f4_l130 bank4
 
 balance: gds
 	status=0; \

@@ -25,11 +25,11 @@ Findings of the first review
      - The tail is a current limiter that binds at the fast corners and may enter triode at the slow ones. Sizing
        is closed at slow_cold_low on the schematic before layout, with the AC-coupled pair and the loop-driven
        tail as the next candidates.
-     - The sizing study (Sizing attempts of the VCO, attempts 1 to 6). The PMOS-tail limiter closes gm_rp,
-       f_low and f_high together at slow_cold_low on the kit's models: 2.12, 4.655 GHz and 6.103 GHz on the
-       schematic of attempt 6, where f_high is least at fast_cold_high, 5.523 GHz; with the primitives'
-       extracted extras 2.10, 4.625 GHz and 5.286 GHz at fast_cold_high. The AC-coupled pair and the
-       loop-driven tail were not needed and were not tried.
+     - The sizing study (Sizing attempts of the VCO, attempts 1 to 7). The PMOS-tail limiter closes gm_rp,
+       f_low and f_high together at the 20 points of the full form with the primitives' extracted extras and
+       the tile's leads (attempt 7): gm_rp at least 2.219 (ss, wcs, -40 C, 1.08 V), f_low at most 4.740 GHz
+       (ss, bcs, 125 C, 1.08 V) and f_high at least 5.273 GHz (ff, bcs, -40 C, 1.32 V). The AC-coupled pair
+       and the loop-driven tail were not needed and were not tried.
    * - R2
      - A margin of 2 needs gm_total/C_diff of at least 4 omega/Q whatever L is, so at a Q of 8 the core takes
        over 80 % of the tank capacitance.
@@ -329,17 +329,22 @@ run is named.
        ``device_voltage`` (at most 1.65 V) and ``junction_forward`` (at most 0.3 V).
      - ``tests/test_stress.py``: 1.64 and 1.66 V on a gate, 0.29 and 0.31 V on a junction of either kind, the
        worst of two devices and of two states in either order, a missing node, a missing or cut raw file, and
-       the figures against ngspice's own ``meas`` on the same run. Both rows fail on the design as it stands:
-       1.896 V on the off MSB switch, gate to drain, and 0.576 V on its pull-up's drain at fast_cold_high; at tt
-       the varactor's gate to well reads 1.694 V. They stand in ``signoff/pending``.
+       the figures against ngspice's own ``meas`` on the same run. Both rows failed on attempt 6 (1.896 V on the
+       off MSB switch, gate to drain, and 0.576 V on its pull-up's drain at fast_cold_high). Attempt 7 puts the
+       varactor's well on VTUNE and biases the off switch nodes by rhigh dividers, and both rows hold on the
+       schematic: 1.364 V and 0.050 V at fast_cold_high by ``signoff run signoff/vco.toml``, and at most
+       1.364 V and 0.057 V over the 20 points of the full form with the extras (Sizing attempts of the VCO,
+       attempt 7).
    * - S3
      - At slow_cold_low the tail's VSD is 15 mV, so the mirror never limits, and at tt, code 0, the core draws
        1.83 to 2.40 mA from 1.08 to 1.32 V while the frequency moves from 5.824 to 5.636 GHz.
      - None in the present topology at 1.08 V. The pushing row stays a stretch row, and the design closure of
        the next step takes the core's share of the tank capacitance and a bias that does not follow VDD as its
        levers.
-     - The supply bench, settled as in S1: 1112 MHz/V at slow_cold_low and 537 MHz/V at best, against 150.
-       Pending as ``opaltank:stretch:pushing``.
+     - The supply bench, settled as in S1: 1112 MHz/V at slow_cold_low and 537 MHz/V at best on attempt 6,
+       against 150. Attempt 7's tail limits the core at the fast, high-supply corners, where pushing falls to
+       38 to 158 MHz/V, but at 1.08 V the tail is still in triode and slow_cold_low reads 718 MHz/V. Pending as
+       ``opaltank:stretch:pushing``.
    * - S4
      - At slow_cold_low the varactor reads 34 fF flat from 0.2 to 0.4 V and 82.6 fF at 0.6 V, so Kvco changes
        several times over the tuning range and three tuning points can't show it.
@@ -354,7 +359,91 @@ run is named.
        at fast_cold_high with the primitives' extras.
      - A written floorplan whose leads enter the model, and the design closed at the 20 points with margin for
        the extraction, before the tile is drawn.
-     - Not built yet. Pending as ``opaltank:extraction:resim`` and the rows of ``vco_full``.
+     - Floorplan of the VCO tile (65 um leads a side, in ``opaltank/models/inductor2.lib``) and
+       ``tests/test_floorplan.py``; Sizing attempts of the VCO, attempt 7: with the extras and the leads gm_rp is
+       at least 2.219 and f_high at least 5.273 GHz at the 20 points. The drawn leads wait for the tile
+       (``opaltank:vco:tile``).
+
+Cases of the review of the closed design
+----------------------------------------
+
+Attempt 7 changed the topology (the varactor's well and gate bias, the bank's off-node bias, the tail), so a
+reviewer who had no part in it was given the specification and the changed plan and tried to break it with
+probe decks on the kit's models (2026-12-24, on the schematic of attempt 7 with 61 um leads, before the
+changes in the fix column). The probes are ngspice decks run outside the project; their figures are quoted
+as they were read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - #
+     - case
+     - fix
+     - covered by
+   * - V1
+     - At ff, wcs, 125 C, 1.08 V the varactor is nearly saturated above 0.75 V: code 15 tunes 171 MHz/V from
+       0.3 to 0.45 V and 36 MHz/V from 0.75 to 0.9 V, and Kvco spans 36 to 263 MHz/V over the codes (attempt 6:
+       90 to 318 MHz/V). VG is a fixed fraction of VDD, so at low supply the C(V) edge sits low.
+     - None. No row bounds Kvco, and the overlap holds there (45.9 % with the extras). A VG that follows the
+       PMOS threshold, or varactor slices at staggered gate biases, would flatten it.
+     - The full form's tune bench prints the least and largest Kvco of each code at every point; the datasheet
+       will carry them (``opaltank:view:datasheet``).
+   * - V2
+     - A 50 mV step of VTUNE moved the frequency by 78 to 81 % at once, and the rest followed with about 52 ns
+       at tt and 77 ns at slow_cold_low (attempt 6: 84 to 85 %, 37 and 49 ns). Both gates are kicked together
+       and discharge into VG, which the divider held through about 10.6 kOhm and 150 fF.
+     - In part. The divider is drawn 2 um wide instead of 0.5 um, a quarter of the resistance (about 45 uA from
+       VDD), so VG moves by 2 to 3 mV instead of 9 to 14 mV. What remains is each gate's own settling through its
+       20 um of rhigh, which the larger varactor made slower. A smaller bias resistor would shorten it at a cost
+       in the branch's Q and gm_rp; it stays open and goes into the Verilog-A view as a doublet
+       (``opaltank:view:veriloga``).
+     - The reviewer's step deck on the changed schematic, 2026-12-24: at tt 79.0 % at once, 93.9 % after 50 ns
+       and 98.4 % after 100 ns (78.3, 91.6 and 96.7 % before), at slow_cold_low 80.6, 91.3 and 96.4 % (81.0,
+       89.9 and 94.6 %). No bench steps VTUNE inside a run (case S1).
+   * - V3
+     - When a bit turns off while the core oscillates, its switch nodes start from 0 V and carry the tank's
+       swing at once: the switch's and pull-down's drains fall to -0.55 V at fast_cold_high and -0.65 V at
+       slow_cold_low, past -0.3 V for 0.5 to 2.1 ns, before the dividers restore them.
+     - None. The charge is about 40 fF times a few hundred mV a unit, once a code change, and the gate oxide
+       stays at 1.371 V at most through every transition. Letting NB lead the switch's turn-off would remove
+       it.
+     - The stress bench judges settled states only; the row ``junction_forward`` names the transient in
+       ``signoff/pending``.
+   * - V4
+     - One inverter with a 1 um PMOS feeds the 16 dividers of bit 3, so X3 sits at 0.33 to 0.55 VDD instead of
+       about 0.6 VDD (0.358 V at ss, bcs, 125 C, 1.08 V, dipping to -17 mV in oscillation).
+     - None yet. The rows hold with the sag (junction at most 0.057 V at the 20 points). Scaling the inverter's
+       PMOS with its bit's load needs bank4's generator to draw an inverter a bit at its own size.
+     - The stress bench at the 20 points (Sizing attempts of the VCO, attempt 7).
+   * - V5
+     - In a run from the operating point the tank's common mode falls as the swing grows and pulls VG down
+       9 to 14 mV through the coupling caps; VG recovered with about 90 ns at slow_cold_low, so the tune bench
+       read code 0 3.0 MHz low at 48 to 52 ns.
+     - In part, by the stiffer divider of V2. The rest is the gates' own settling, as in V2. The error is a
+       few MHz against margins of tens of MHz on every row, so the 40 ns settle of the CI budget stays.
+     - The reviewer's hold deck on the changed schematic at slow_cold_low, 2026-12-24: code 0 at VTUNE 0.3 V
+       reads 5.8637 GHz at 48 to 52 ns against 5.8662 GHz settled (2.5 MHz low, 3.0 MHz before), and VG moves
+       from 0.1292 to 0.1315 V.
+   * - V6
+     - IBIAS, the tail's gate, carries 27 to 44 mVpp of ripple coupled from TAIL, and the schematic has no filter
+       on it, so the reference's noise reaches the tail with the mirror's gain of 15.
+     - None yet. A series rhigh and a few pF of cap_cmim on the tail's gate, sized with the phase-noise bench.
+     - Not measured: ``opaltank:bench:pnoise`` is not built.
+   * - V7
+     - VTUNE takes 1.5 to 2.4 mApp of the varactors' even harmonics, and behind a loop filter with 1 pF across it
+       carries 16 mVpp (the frequency stayed within 0.6 MHz of an ideal source). The schematic had no local
+       decoupling.
+     - A 26 um cap_cmim (about 1 pF) from VTUNE to VSS beside the varactors (``XCT``).
+     - ``tests/test_vco.py`` holds the device in the netlist; the tile must place it.
+
+What held in the same review: the stress at the 20 points (gate oxide 1.104 to 1.365 V, junctions 0.026 to
+0.056 V), the gate oxide through every code change (1.371 V at most), a cold supply ramp of 500 ns at codes 0
+and 15 (no node left wrong, oscillation from 0.80 to 1.03 V of supply), the dividers' ratios at 29 points (VG
+0.1216 to 0.1227 VDD, X0 0.566 to 0.593 VDD, since both arms share the sheet resistance and its temperature
+coefficient), VTUNE behind a loop filter (no drift), and the tail mirror alone (1.34 to 1.50 mA for 0.2 to
+0.5 V across it). Not probed: phase noise, Monte Carlo, code steps at VTUNE 0.9 V, and ramps of microseconds or
+with the bits driven before VDD.
 
 Findings while repairing the benches
 ------------------------------------

@@ -12,6 +12,7 @@ from pathlib import Path
 from . import benchpost, characterised, decks, measure, spice, stress, tech, vco
 
 LIMITS = Path("signoff/vco.limits.toml")
+FULL_LIMITS = Path("signoff/vco_full.limits.toml")
 BENCHES = ("op", "tune", "supply", "startup", "stress")
 
 # passives against transistors, from the full form's corners at its extreme supply and temperature
@@ -29,7 +30,7 @@ class StudyError(ValueError):
     pass
 
 
-def corners(limits=LIMITS):
+def corners(limits=LIMITS, crossings=True):
     """The short-form corners of the specification, then the crossings of passives and transistors."""
     limits = Path(limits)
     if not limits.is_file():
@@ -50,7 +51,38 @@ def corners(limits=LIMITS):
             raise StudyError(f"{limits}: corner {corner.get('name', '?')!r} has no {error}") from None
         except TypeError:
             raise StudyError(f"{limits}: corner {corner.get('name', '?')!r} has malformed params") from None
-    table.update(CROSSINGS)
+    if crossings:
+        table.update(CROSSINGS)
+    return table
+
+
+def all_points():
+    """Every point the study knows: the short form, the crossings and the full form's points."""
+    table = corners()
+    table.update(full_points())
+    return table
+
+
+def full_points(limits=FULL_LIMITS):
+    """The full form's points: each corner at every supply and temperature its rows' 'at' names."""
+    limits = Path(limits)
+    if not limits.is_file():
+        raise StudyError(f"no limits file {limits}")
+    try:
+        data = tomllib.loads(limits.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise StudyError(f"{limits}: {error}") from None
+    spans = [row["at"] for row in data.get("spec", []) if isinstance(row, dict) and "at" in row]
+    if not spans or any(span != spans[0] for span in spans):
+        raise StudyError(f"{limits}: the rows name no single 'at' of supplies and temperatures")
+    span = spans[0]
+    if sorted(span) != ["temp", "vdd"]:
+        raise StudyError(f"{limits}: 'at' must give vdd and temp, not {sorted(span)}")
+    table = {}
+    for name, corner in corners(limits, crossings=False).items():
+        for temp in span["temp"]:
+            for vdd in span["vdd"]:
+                table[f"{name}_{temp:g}C_{vdd:g}V"] = dict(corner, temp=temp, vdd=vdd)
     return table
 
 
@@ -86,7 +118,7 @@ def study(overrides, names, benches, jobs, out, parasitics=None):
         figures = tomllib.loads(Path(parasitics).read_text())
         netlist.write_text(characterised.overlay(netlist.read_text(), figures, int(design["bank"]["bits"])))
     netlists = [out / "netlist" / "inductor2.lib", netlist]
-    table = corners()
+    table = all_points()
     work = [(bench, name, table[name], netlists, out / f"{bench}_{name}") for name in names for bench in benches]
     results = {name: {} for name in names}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
@@ -118,6 +150,7 @@ def table_lines(results):
 def main(argv=None):
     try:
         table = corners()
+        full = full_points()
     except StudyError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -128,16 +161,18 @@ def main(argv=None):
     parser.add_argument("--set", action="append", default=[], metavar="SECTION.KEY=VALUE",
                         help="change one size of design/vco.toml, for example core.nmos.width=105")
     parser.add_argument("--corners", default="tt,slow_cold_low,slow_hot_low,fast_cold_high,fast_hot_low",
-                        help=f"comma-separated, from the specification's {short} "
-                             f"and the crossings {', '.join(CROSSINGS)} (default: %(default)s)")
+                        help=f"comma-separated, from the specification's {short}, "
+                             f"the crossings {', '.join(CROSSINGS)} and the full form's points such as "
+                             f"{next(iter(full))}, or 'full' for all {len(full)} of those "
+                             "(default: %(default)s)")
     parser.add_argument("--benches", default=",".join(BENCHES),
                         help=f"comma-separated, from {', '.join(BENCHES)} (default: all)")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", required=True)
     parser.add_argument("--parasitics", help="the primitives' extracted extras (python3 -m opaltank.characterised)")
     args = parser.parse_args(argv)
-    names = args.corners.split(",")
-    unknown = [n for n in names if n not in table]
+    names = list(full) if args.corners == "full" else args.corners.split(",")
+    unknown = [n for n in names if n not in table and n not in full]
     benches = args.benches.split(",")
     if unknown or any(b not in BENCHES for b in benches):
         parser.error(f"unknown corner or bench: {unknown or benches}")

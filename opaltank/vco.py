@@ -29,12 +29,15 @@ SECTIONS = {
     "inductor": ("turns", "width", "spacing", "diameter"),
     "core.nmos": ("width", "length", "fingers"),
     "core.pmos": ("width", "length", "fingers"),
-    "tail": ("unit_width", "length", "fingers", "units"),
-    "bank": ("bits", "unit_side", "switch_width", "switch_length", "switch_fingers", "pullup_width",
-             "pullup_length", "pulldown_width", "pulldown_length"),
-    "varactor": ("coupling_side", "width", "length", "fingers", "bias_width", "bias_length", "rfmode"),
+    "tail": ("unit_width", "length", "fingers", "units", "reference_units"),
+    "bank": ("bits", "unit_side", "switch_width", "switch_length", "switch_fingers", "bias_width", "bias_top_length",
+             "bias_bottom_length", "inverter_pmos_width", "inverter_nmos_width", "inverter_length", "pulldown_width",
+             "pulldown_length"),
+    "varactor": ("coupling_side", "width", "length", "fingers", "bias_width", "bias_length", "divider_width",
+                 "divider_top_length", "divider_bottom_length", "divider_cap_side", "tune_cap_side", "rfmode"),
+    "leads": ("metal", "width", "spacing", "length"),
 }
-COUNTS = {"turns", "fingers", "units", "bits", "switch_fingers"}
+COUNTS = {"turns", "fingers", "units", "reference_units", "bits", "switch_fingers"}
 FLAGS = {"rfmode"}
 
 
@@ -62,6 +65,8 @@ def check(design):
             if key not in section:
                 raise DesignError(f"[{dotted}] has no {key}")
             value = section[key]
+            if dotted == "leads" and key == "metal":
+                continue
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise DesignError(f"[{dotted}] {key} = {value!r} is not a number")
             if key in FLAGS:
@@ -81,7 +86,18 @@ def check(design):
     _on_grid("[bank] switch finger width", bank["switch_width"] / bank["switch_fingers"])
     if bank["bits"] != 4:
         raise DesignError(f"[bank] bits = {bank['bits']}; the VCO's ports carry exactly 4 bits")
+    _tile_leads(design)
     return design
+
+
+def _tile_leads(design):
+    from .models import inductor
+
+    leads = design["leads"]
+    try:
+        return inductor.TileLeads(leads["metal"], leads["width"], leads["spacing"], leads["length"])
+    except ValueError as error:
+        raise DesignError(f"[leads] {error}") from None
 
 
 def _on_grid(name, value):
@@ -178,6 +194,11 @@ def _mos(model, width, length, fingers, name, count=1, rfmode=0):
     return attributes
 
 
+def _rhigh(name, width, length, count=1):
+    return {"name": name, "w": _um(width), "l": _um(length), "model": "rhigh", "body": "VSS", "spiceprefix": "X",
+            "b": 0, "m": int(count)}
+
+
 def schematic(design):
     """The VCO as an xschem Sheet."""
     sheet = Sheet()
@@ -199,7 +220,8 @@ def schematic(design):
 
     # tail from IBIAS
     sheet.device("sg13_lv_pmos", 0, -500, _mos("sg13_lv_pmos", tail["unit_width"], tail["length"], tail["fingers"],
-                                              "MR"), {"D": "IBIAS", "G": "IBIAS", "S": "VDD", "B": "VDD"})
+                                              "MR", tail["reference_units"]),
+                 {"D": "IBIAS", "G": "IBIAS", "S": "VDD", "B": "VDD"})
     sheet.device("sg13_lv_pmos", 200, -500, _mos("sg13_lv_pmos", tail["unit_width"], tail["length"],
                                                 tail["fingers"], "MT", tail["units"]),
                  {"D": "TAIL", "G": "IBIAS", "S": "VDD", "B": "VDD"})
@@ -209,7 +231,7 @@ def schematic(design):
                                       "w": _um(coil["width"]), "s": _um(coil["spacing"]), "d": _um(coil["diameter"]),
                                       "nr_r": int(coil["turns"])}, {"p": "OUTP", "m": "OUTN", "XXX": "VSS"})
 
-    # varactors, each coupled to its tank net and biased from VSS
+    # varactors, each coupled to its tank net and biased from VG, with drain, source and well on VTUNE
     side = _um(varactor["coupling_side"])
     for index, (tank, gate) in enumerate((("OUTP", "GVP"), ("OUTN", "GVN"))):
         x = 600 + 300 * index
@@ -219,34 +241,57 @@ def schematic(design):
         symbol = "sg13_lv_rf_pmos" if varactor["rfmode"] else "sg13_lv_pmos"
         sheet.device(symbol, x + 100, 200,
                      _mos("sg13_lv_pmos", varactor["width"], varactor["length"], varactor["fingers"],
-                          f"MV{index + 1}", rfmode=varactor["rfmode"]), {"D": "VTUNE", "G": gate, "S": "VTUNE", "B": "VDD"})
-        sheet.device("rhigh", x, 400, {"name": f"RV{index + 1}", "w": _um(varactor["bias_width"]),
-                                       "l": _um(varactor["bias_length"]), "model": "rhigh", "body": "VSS",
-                                       "spiceprefix": "X", "b": 0, "m": 1}, {"P": gate, "M": "VSS"})
+                          f"MV{index + 1}", rfmode=varactor["rfmode"]),
+                     {"D": "VTUNE", "G": gate, "S": "VTUNE", "B": "VTUNE"})
+        sheet.device("rhigh", x, 400, _rhigh(f"RV{index + 1}", varactor["bias_width"], varactor["bias_length"]),
+                     {"P": gate, "M": "VG"})
+    sheet.device("rhigh", 1200, 400, _rhigh("RG1", varactor["divider_width"], varactor["divider_top_length"]),
+                 {"P": "VDD", "M": "VG"})
+    sheet.device("rhigh", 1200, 700, _rhigh("RG2", varactor["divider_width"], varactor["divider_bottom_length"]),
+                 {"P": "VG", "M": "VSS"})
+    cap = _um(varactor["divider_cap_side"])
+    sheet.device("cap_cmim", 1400, 400, {"name": "CG", "model": "cap_cmim", "w": cap, "l": cap, "m": 1,
+                                         "spiceprefix": "X"}, {"c0": "VG", "c1": "VSS"})
 
-    # bank: bit k is 2^k units, each a MIM on either side of an nmos switch with its own bias devices
+    # VTUNE's own decoupling: the varactors draw their even harmonics from it
+    cap = _um(varactor["tune_cap_side"])
+    sheet.device("cap_cmim", 1400, 700, {"name": "CT", "model": "cap_cmim", "w": cap, "l": cap, "m": 1,
+                                         "spiceprefix": "X"}, {"c0": "VTUNE", "c1": "VSS"})
+
+    # bank: bit k is 2^k units, each a MIM on either side of an nmos switch; each switch node sits on a divider
+    # from the bit's inverse to VSS, so it is pulled low with the switch on and held near 0.6 VDD with it off
     unit = _um(bank["unit_side"])
     for bit in range(int(bank["bits"])):
         count = 2 ** bit
-        x, control, nodes = 1300 + 500 * bit, f"B{bit}", {"X": f"X{bit}", "Y": f"Y{bit}"}
+        x, control, inverse, nodes = 1300 + 700 * bit, f"B{bit}", f"NB{bit}", {"X": f"X{bit}", "Y": f"Y{bit}"}
         cap = {"model": "cap_cmim", "w": unit, "l": unit, "m": count, "spiceprefix": "X"}
         sheet.device("cap_cmim", x, -200, dict(name=f"CP{bit}", **cap), {"c0": "OUTP", "c1": nodes["X"]})
         sheet.device("cap_cmim", x + 200, -200, dict(name=f"CN{bit}", **cap), {"c0": "OUTN", "c1": nodes["Y"]})
         sheet.device("sg13_lv_nmos", x + 100, 0,
                      _mos("sg13_lv_nmos", bank["switch_width"], bank["switch_length"], bank["switch_fingers"],
                           f"MS{bit}", count), {"D": nodes["X"], "G": control, "S": nodes["Y"], "B": "VSS"})
+        sheet.device("sg13_lv_pmos", x + 500, -400,
+                     _mos("sg13_lv_pmos", bank["inverter_pmos_width"], bank["inverter_length"], 1, f"MIP{bit}"),
+                     {"D": inverse, "G": control, "S": "VDD", "B": "VDD"})
+        sheet.device("sg13_lv_nmos", x + 500, -200,
+                     _mos("sg13_lv_nmos", bank["inverter_nmos_width"], bank["inverter_length"], 1, f"MIN{bit}"),
+                     {"D": inverse, "G": control, "S": "VSS", "B": "VSS"})
         for row, side in enumerate("XY"):
-            y = 200 + 300 * row
-            sheet.device("sg13_lv_pmos", x + 100, y,
-                         _mos("sg13_lv_pmos", bank["pullup_width"], bank["pullup_length"], 1, f"MU{side}{bit}",
-                              count), {"D": nodes[side], "G": control, "S": "VDD", "B": "VDD"})
-            sheet.device("sg13_lv_nmos", x + 300, y,
+            y = 300 + 300 * row
+            sheet.device("sg13_lv_nmos", x + 500, y,
                          _mos("sg13_lv_nmos", bank["pulldown_width"], bank["pulldown_length"], 1, f"MD{side}{bit}",
                               count), {"D": nodes[side], "G": control, "S": "VSS", "B": "VSS"})
+            sheet.device("rhigh", x + 100, y, _rhigh(f"RT{side}{bit}", bank["bias_width"], bank["bias_top_length"],
+                                                    count), {"P": inverse, "M": nodes[side]})
+            sheet.device("rhigh", x + 300, y, _rhigh(f"RB{side}{bit}", bank["bias_width"],
+                                                    bank["bias_bottom_length"], count), {"P": nodes[side], "M": "VSS"})
     return sheet
 
 
-PIN_ORDER = {"sg13_lv_nmos": ("D", "G", "S", "B"), "sg13_lv_pmos": ("D", "G", "S", "B"), "cap_cmim": ("c0", "c1")}
+PIN_ORDER = {"sg13_lv_nmos": ("D", "G", "S", "B"), "sg13_lv_pmos": ("D", "G", "S", "B"), "cap_cmim": ("c0", "c1"),
+             "rhigh": ("P", "M")}
+# the resistor symbol takes its third node, the body, as an attribute
+BODY_NODES = {"rhigh": 1}
 
 
 def sheet_of(netlist, columns=16):
@@ -265,8 +310,11 @@ def sheet_of(netlist, columns=16):
             raise DesignError(f"no kit device in '{' '.join(fields)}'")
         pins = PIN_ORDER[model]
         nets = fields[1:1 + len(pins)]
+        bodies = BODY_NODES.get(model, 0)
         attributes = {"name": fields[0][1:], "model": model, "spiceprefix": "X"}
-        for field in fields[2 + len(pins):]:
+        if bodies:
+            attributes["body"] = fields[1 + len(pins)]
+        for field in fields[2 + len(pins) + bodies:]:
             key, _, value = field.partition("=")
             attributes[key] = value
         attributes.setdefault("m", 1)
@@ -313,7 +361,7 @@ def build(design, folder, name="vco", model=True):
     if model:
         coil = design["inductor"]
         geometry = inductor.Geometry(int(coil["turns"]), coil["width"], coil["spacing"], coil["diameter"])
-        inductor.write_lib(geometry, folder / "inductor2.lib")
+        inductor.write_lib(geometry, folder / "inductor2.lib", _tile_leads(design))
     return folder / f"{name}.spice"
 
 
@@ -344,7 +392,7 @@ def main(argv=None):
 
     coil = design["inductor"]
     geometry = inductor.Geometry(int(coil["turns"]), coil["width"], coil["spacing"], coil["diameter"])
-    inductor.write_lib(geometry, args.model)
+    inductor.write_lib(geometry, args.model, _tile_leads(design))
     return 0
 
 

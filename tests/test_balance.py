@@ -8,9 +8,9 @@ from opaltank import build, check, netlists
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "balance"
-DESIGN_CELLS = ["tankpair_w4375_f24_l130_s5200", "swcell_s5200_w10500_f4_l130"]
+DESIGN_CELLS = ["tankpair_w4375_f24_l130_s5300", "swcell_s5300_w12000_f4_l130"]
 
-# one 5.2 um cap_cmim by hand: 1.5 fF/um2 x 27.04 um2 + 40 aF/um x 20.8 um
+# one 5.2 um cap_cmim, hand calculation: 1.5 fF/um2 x 27.04 um2 + 40 aF/um x 20.8 um
 UNIT_FF = 40.56 + 0.832
 
 
@@ -223,10 +223,12 @@ def test_design_cells_are_balanced(extracted, name):
 
 
 def test_switch_cell_tank_net_is_its_unit_by_hand(extracted):
-    # OUTP of the switch cell is the MIM's top plate; its own wiring adds about 3 % to the unit
+    # OUTP of the switch cell is the MIM's top plate; its own wiring adds about 3 % to the unit, a 5.3 um cap_cmim
+    # hand calculation: 1.5 fF/um2 x 28.09 um2 + 40 aF/um x 21.2 um
+    unit_ff = 42.135 + 0.848
     circuit = check.top_circuit(check.read_netlist(extracted / f"{DESIGN_CELLS[1]}.spice"), "")
     totals, reason = check.tank_capacitance(circuit, check.TANK_NETS)
     assert totals, reason
     for net in totals.values():
-        assert net.total_ff == pytest.approx(UNIT_FF, rel=0.1)
-        assert net.mims == 1 and 0 < net.wiring_ff < 0.1 * UNIT_FF
+        assert net.total_ff == pytest.approx(unit_ff, rel=0.1)
+        assert net.mims == 1 and 0 < net.wiring_ff < 0.1 * unit_ff

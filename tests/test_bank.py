@@ -66,9 +66,11 @@ def test_equal_bank1_capacitors_collapse():
 
 
 def test_binary_default_by_hand():
+    # the design's 5.3 um unit: 1.5 fF/um2 x 5.3^2 + 0.04 fF/um x 4 x 5.3 = 42.135 + 0.848 = 42.983 fF, so
+    # 21.4915 fF a unit on
     found = bank.states()
     assert [state.word for state in found] == [format(count, "04b") for count in range(16)]
-    assert [state.capacitance / FF for state in found] == pytest.approx([count * 20.696 for count in range(16)],
+    assert [state.capacitance / FF for state in found] == pytest.approx([count * 21.4915 for count in range(16)],
                                                                         rel=1e-9)
     assert all(low < high for low, high in zip([s.capacitance for s in found], [s.capacitance for s in found][1:]))
     assert bank.switches(bank.design_bank()) == ["B3", "B2", "B1", "B0"]

@@ -12,7 +12,7 @@ from opaltank.prims import bank4, mim, switch
 
 ROOT = Path(__file__).resolve().parents[1]
 BANK = tomllib.loads((ROOT / "design" / "vco.toml").read_text())["bank"]
-UNIT = "swcell_s5200_w10500_f4_l130"
+UNIT = "swcell_s5300_w12000_f4_l130"
 CODES = 16
 SYMMETRIC = ("Metal3", "Metal4", "Metal5", "TopMetal1", "MIM")
 
@@ -107,6 +107,38 @@ def test_garbled_design_is_refused(tmp_path, changes):
 def test_missing_design_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         bank4.unit_name(tmp_path / "absent.toml")
+    with pytest.raises(FileNotFoundError):
+        bank4.inverter_sizes(tmp_path / "absent.toml")
+
+
+def test_inverter_sizes_come_from_the_design():
+    assert bank4.inverter_sizes() == dict(pmos=BANK["inverter_pmos_width"], nmos=BANK["inverter_nmos_width"],
+                                          length=BANK["inverter_length"])
+
+
+@pytest.mark.parametrize("changes, key", [(dict(inverter_pmos_width=None), "inverter_pmos_width"),
+                                          (dict(inverter_nmos_width="0.5"), "inverter_nmos_width"),
+                                          (dict(inverter_length=-0.13), "inverter_length"),
+                                          (dict(inverter_length=0.125), "0.13 to 10"),
+                                          (dict(inverter_nmos_width=0.145), "0.15 to 10")])
+def test_garbled_inverter_sizes_are_refused(tmp_path, changes, key):
+    with pytest.raises(ValueError, match=key):
+        bank4.inverter_sizes(write_design(tmp_path, **changes))
+
+
+def test_inverter_sizes_on_the_limits_are_taken(tmp_path):
+    design = write_design(tmp_path, inverter_nmos_width=0.15, inverter_length=0.13)
+    assert bank4.inverter_sizes(design)["nmos"] == 0.15
+
+
+@pytest.mark.parametrize("kind, bit, x", [("B", 3, 1230), ("NB", 3, 2050), ("B", 0, 6150), ("NB", 0, 6970)])
+def test_buses_pair_each_bit_with_its_inverse(kind, bit, x):
+    assert bank4.control_x(kind, bit) == x
+
+
+def test_a_bus_of_no_kind_is_refused():
+    with pytest.raises(ValueError):
+        bank4.control_x("VDD", 0)
 
 
 def test_rows_hold_each_bit_its_units_about_the_middle():
@@ -171,10 +203,23 @@ def test_tank_spines_are_mirror_images(drawn):
 
 def test_every_row_is_tapped_once(drawn):
     _, _, record = drawn
-    taps = [r for r in record.routes if r.net.startswith("B") and r.vias]
-    assert [r.net for r in taps] == [f"B{bit}" for bit in bank4.row_bits()]
+    for kind in ("B", "NB"):
+        taps = [r for r in record.routes if r.net.rstrip("0123") == kind and r.vias]
+        assert [r.net for r in taps] == [f"{kind}{bit}" for bit in bank4.row_bits()]
     stacks = [r for r in record.routes if r.net == "VDD" and r.vias]
-    assert len(stacks) == len(bank4.row_bits())
+    assert len(stacks) == 1
+
+
+def test_inverters_sit_above_the_column_and_the_rows_stay_its_only_instances(drawn):
+    layout, cell, record = drawn
+    rows = [instance.trans.disp.y for instance in cell.each_inst()]
+    assert len(rows) == len(bank4.row_bits())
+    assert [c.name for c in layout.top_cells()] == ["bank4"]
+    for bit in range(bank4.BITS):
+        inverter = [d for d in record.devices if d.name in (f"MIP{bit}", f"MIN{bit}")]
+        assert [d.model for d in inverter] == ["sg13_lv_nmos", "sg13_lv_pmos"]
+        assert all(d.y_nm > max(rows) for d in inverter)
+        assert {d.net for d in inverter} == {f"NB{bit}"}
 
 
 def test_schematic_lists_every_drawn_device():
@@ -185,11 +230,18 @@ def test_schematic_lists_every_drawn_device():
     assert "m=" not in text
     for bit in range(bank4.BITS):
         for unit in range(2 ** bit):
-            assert f"XCP{bit}_{unit} OUTP X{bit}_{unit} cap_cmim w=5.2u l=5.2u" in lines
-            assert f"XCN{bit}_{unit} OUTN Y{bit}_{unit} cap_cmim w=5.2u l=5.2u" in lines
-            assert f"XMS{bit}_{unit} X{bit}_{unit} B{bit} Y{bit}_{unit} VSS sg13_lv_nmos w=10.5u l=0.13u ng=4" \
+            assert f"XCP{bit}_{unit} OUTP X{bit}_{unit} cap_cmim w=5.3u l=5.3u" in lines
+            assert f"XCN{bit}_{unit} OUTN Y{bit}_{unit} cap_cmim w=5.3u l=5.3u" in lines
+            assert f"XMS{bit}_{unit} X{bit}_{unit} B{bit} Y{bit}_{unit} VSS sg13_lv_nmos w=12u l=0.13u ng=4" \
                 in lines
-    assert len(lines) == 2 + 7 * (CODES - 1)
+            for node in ("X", "Y"):
+                assert f"XMD{node}{bit}_{unit} {node}{bit}_{unit} B{bit} VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1" \
+                    in lines
+                assert f"XRT{node}{bit}_{unit} NB{bit} {node}{bit}_{unit} VSS rhigh w=0.5u l=20.5u b=0" in lines
+                assert f"XRB{node}{bit}_{unit} {node}{bit}_{unit} VSS VSS rhigh w=0.5u l=30.75u b=0" in lines
+        assert f"XMIP{bit} NB{bit} B{bit} VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1" in lines
+        assert f"XMIN{bit} NB{bit} B{bit} VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1" in lines
+    assert len(lines) == 2 + 9 * (CODES - 1) + 2 * bank4.BITS
     with pytest.raises(ValueError):
         bank4.schematic("bank5")
 
@@ -214,9 +266,9 @@ def test_rows_name_figures_the_bench_prints():
 
 
 def test_stated_tank_matches_the_vco_at_code_zero():
-    # 6.124 GHz is what benches/op.sp gives at tt and code 0 on the VCO's schematic
+    # 5.839 GHz is what benches/op.sp gives at tt and code 0 on the VCO's schematic
     f0 = 1 / (2 * math.pi * math.sqrt(bank4.COIL_H * bank4.TANK_CODE0_F))
-    assert f0 == pytest.approx(6.124e9, rel=2e-3)
+    assert f0 == pytest.approx(5.839e9, rel=2e-3)
 
 
 @pytest.fixture(scope="module")
@@ -232,7 +284,7 @@ def test_schematic_code_15_agrees_with_the_hand_sum(schematic_figures):
 
 
 def test_schematic_step_agrees_with_the_hand_unit(schematic_figures):
-    # the hand step leaves out the off state (about 2.9 fF a unit on the schematic), hence 25 %
+    # the hand step leaves out the off state (about 4.1 fF a unit on the schematic), hence 25 %
     assert schematic_figures["monotonic_min_step_ff"][0] == pytest.approx(hand_unit_on_ff(), rel=0.25)
 
 
@@ -242,14 +294,15 @@ def test_schematic_step_ratios_agree_with_equal_hand_steps(schematic_figures):
     assert schematic_figures["step_ratio_max"][0] == pytest.approx(max(hand), rel=0.10)
 
 
-@pytest.mark.parametrize("side, least_at", [(4.0, 0), (6.5, 1)])
-def test_least_and_greatest_step_follow_the_codes(tmp_path, side, least_at):
-    # the least bit's units made smaller puts the least step at 0 -> 1; larger, at 1 -> 2
+@pytest.mark.parametrize("bit, side, least_at", [(0, 4.0, 0), (3, 5.0, 7)])
+def test_least_and_greatest_step_follow_the_codes(tmp_path, bit, side, least_at):
+    # the least bit's unit made smaller puts the least step at 0 -> 1; the most significant bit's units made
+    # smaller, at 7 -> 8
     text = bank4.schematic("bank4")
     lines = []
     for line in text.splitlines():
-        if line.startswith(("XCP0_0 ", "XCN0_0 ")):
-            line = line.replace("w=5.2u l=5.2u", f"w={side}u l={side}u")
+        if line.startswith((f"XCP{bit}_", f"XCN{bit}_")):
+            line = line.replace("w=5.3u l=5.3u", f"w={side}u l={side}u")
         lines.append(line)
     figures, _ = spice.run(bank4.bench(["bank4"]), [netlist(tmp_path, "\n".join(lines))],
                            expect=["monotonic_min_step_ff", "step_ratio_min", "step_ratio_max"])
@@ -304,7 +357,7 @@ def test_extracted_bank_agrees_with_the_hand_sum(tmp_path):
 
     figures, _ = spice.run(bank4.bench(["bank4"]), [extracted],
                            expect=["c_code_15_ff", "c_outp_code_00_ff", "c_outn_code_00_ff"])
-    # the spines, taps and the switch cells' own wiring add about 3 % to the hand sum
+    # the spines, buses, taps and the switch cells' own wiring add about 6 % to the hand sum
     assert figures["c_code_15_ff"][0] == pytest.approx(15 * hand_unit_on_ff(), rel=0.10)
     caps = codes_of(figures)
     assert all(b > a for a, b in zip(caps, caps[1:]))

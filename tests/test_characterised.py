@@ -92,14 +92,14 @@ def test_the_committed_figures_name_the_design_cells():
 
 
 COMMITTED = """[switch_cell]
-cell = "swcell_s5200_w10500_f4_l130"
+cell = "swcell_s5300_w12000_f4_l130"
 con_ff = 21.25
 ron_ohm = 60
 # across X and Y
 across_extra_ff = 5.012e-05
 
 [varactor]
-cell = "varpmos_w2500_f10_l500_c15500"
+cell = "varpmos_w2900_f20_l250_c16500"
 c_ff = [44.69, 102.7, 110.2]
 """
 
@@ -156,8 +156,8 @@ def test_a_committed_zero_is_exact(tmp_path):
 
 @pytest.mark.parametrize("old, new", [
     ("l130\"", "l150\""),
-    ('cell = "varpmos_w2500_f10_l500_c15500"', 'cell = "varpmos_w2500_f10_l500_c15000"'),
-    ('cell = "varpmos_w2500_f10_l500_c15500"', "cell = 15500"),
+    ('cell = "varpmos_w2900_f20_l250_c16500"', 'cell = "varpmos_w2900_f20_l250_c16000"'),
+    ('cell = "varpmos_w2900_f20_l250_c16500"', "cell = 16500"),
     ("[44.69, 102.7, 110.2]", "[44.69, 102.7]"),
     ("[44.69, 102.7, 110.2]", "44.69"),
 ])

@@ -110,7 +110,7 @@ def test_larger_axis_offset_is_the_one_judged_in_either_order(tmp_path, a_shift,
 
 
 def test_one_finger_moved_a_pitch_shows_half_a_pitch(tmp_path):
-    # MB's finger at 3000 moved on to 6000: MB (1500 + 6000) / 2 against MA (0 + 4500) / 2, 1500 nm by hand
+    # MB's finger at 3000 moved on to 6000: MB (1500 + 6000) / 2 against MA (0 + 4500) / 2, 1500 nm by a hand calculation
     sketch = Sketch(PAIR)
     for x in (0, 4500):
         sketch.finger(x, 0, "S", "OUTP")
@@ -335,8 +335,13 @@ def test_msb_unit_moved_fault_fails_the_bit_groups(tmp_path):
     assert clean.returncode == 0 and "CHECK PASS: 1 inputs" in clean.stdout, clean.stdout + clean.stderr
     planted = checked_copy(tmp_path / "planted", "msb_unit_moved.patch")
     assert planted.returncode == 1, planted.stdout + planted.stderr
-    assert "bank4 centroid FAIL bit3 (16 MIM units): +0.0 nm x, -1230.0 nm y" in planted.stdout
-    assert "off the column centre by 1230.0 nm" in planted.stdout
+    # the moved unit is one of bit 3's eight, so the bit's centroid moves an eighth of the row pitch
+    # the layout must outlive its cell
+    layout, cell, _ = build.layout_of(bank4.NAME_PREFIX)
+    rows = sorted(instance.trans.disp.y for instance in cell.each_inst())
+    shift = (rows[1] - rows[0]) / 8
+    assert f"bank4 centroid FAIL bit3 (16 MIM units): +0.0 nm x, -{shift:.1f} nm y" in planted.stdout
+    assert f"off the column centre by {shift:.1f} nm" in planted.stdout
     assert "bank4 centroid PASS bit2" in planted.stdout
 
 

@@ -171,8 +171,8 @@ def test_sweep_spans_the_kit_and_the_design():
         assert min(s["finger_width"] for s in own) == 0.15
         assert any(s["finger_width"] == 10.0 and s["length"] == 10.0 for s in own)
     tail = design["tail"]
-    assert dict(ratio=tail["units"], finger_width=tail["unit_width"] / tail["fingers"],
-                length=tail["length"]) in mirror_sizes
+    assert dict(ratio=tail["units"], references=tail["reference_units"],
+                finger_width=tail["unit_width"] / tail["fingers"], length=tail["length"]) in mirror_sizes
     assert {8, 32} <= {s["ratio"] for s in mirror_sizes}
     assert min(s["finger_width"] for s in mirror_sizes) == 0.15
     assert max(s["finger_width"] for s in mirror_sizes) == 10.0

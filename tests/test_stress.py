@@ -62,8 +62,10 @@ def test_every_mos_of_the_schematic_with_its_nodes(tmp_path):
     assert len(found) == 28
     by_name = {m.name: m for m in found}
     assert by_name["xdut.xmn1"] == stress.Mos("xdut.xmn1", "n", "outp", "outn", "0", "0")
-    assert by_name["xdut.xmux0"] == stress.Mos("xdut.xmux0", "p", "xdut.x0", "b0", "vdd", "vdd")
-    assert by_name["xdut.xmv1"].gate == "xdut.gvp"
+    assert by_name["xdut.xmip0"] == stress.Mos("xdut.xmip0", "p", "xdut.nb0", "b0", "vdd", "vdd")
+    assert by_name["xdut.xms0"] == stress.Mos("xdut.xms0", "n", "xdut.x0", "b0", "xdut.y0", "0")
+    assert by_name["xdut.xmdy3"] == stress.Mos("xdut.xmdy3", "n", "xdut.y3", "b3", "0", "0")
+    assert by_name["xdut.xmv1"] == stress.Mos("xdut.xmv1", "p", "vtune", "xdut.gvp", "vtune", "vtune")
 
 
 def test_nested_subcircuits_take_their_callers_nodes(tmp_path):

@@ -60,3 +60,48 @@ def test_parasitics_go_into_the_study_netlist_only(tmp_path):
 def test_missing_parasitics_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         study.study([], ["tt"], [], 1, tmp_path, parasitics=tmp_path / "none.toml")
+
+
+def test_full_points_are_every_corner_at_every_supply_and_temperature():
+    points = study.full_points()
+    assert len(points) == 20
+    assert points["ff_cb_125C_1.32V"] == dict(process="ff", cap="bcs", res="bcs", vdd=1.32, temp=125,
+                                              tm2_rsheet_ohm=0.0075)
+    assert points["tt_-40C_1.08V"]["cap"] is None
+
+
+FULL = """[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {tm2_rsheet_ohm = 0.011}
+
+[[spec]]
+name = "a"
+at = {vdd = [1.08, 1.32], temp = [-40, 125]}
+"""
+
+
+@pytest.mark.parametrize("extra, message", [
+    ("", None),
+    ('[[spec]]\nname = "b"\nat = {vdd = [1.2], temp = [27]}\n', "no single 'at'"),
+    ('[[spec]]\nname = "b"\nat = {vdd = [1.08, 1.32], temp = [-40, 125], cload = [1]}\n', "no single 'at'"),
+])
+def test_full_points_need_one_span(tmp_path, extra, message):
+    path = tmp_path / "full.toml"
+    path.write_text(FULL + extra)
+    if message is None:
+        assert sorted(study.full_points(path)) == ["tt_-40C_1.08V", "tt_-40C_1.32V", "tt_125C_1.08V", "tt_125C_1.32V"]
+    else:
+        with pytest.raises(study.StudyError, match=message):
+            study.full_points(path)
+
+
+def test_full_points_without_a_span_or_a_file_fail(tmp_path):
+    path = tmp_path / "full.toml"
+    path.write_text(FULL.replace('at = {vdd = [1.08, 1.32], temp = [-40, 125]}\n', ""))
+    with pytest.raises(study.StudyError, match="no single 'at'"):
+        study.full_points(path)
+    with pytest.raises(study.StudyError, match="no limits file"):
+        study.full_points(tmp_path / "none.toml")

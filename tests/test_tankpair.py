@@ -43,9 +43,9 @@ def hand_tank_capacitance(size, routes=0.0):
 
 
 def test_name_round_trip():
-    name = tankpair.cell_name(4.375, 24, 0.13, 5.2)
-    assert name == "tankpair_w4375_f24_l130_s5200"
-    assert tankpair.parse_name(name) == dict(finger_width=4.375, fingers=24, length=0.13, side=5.2)
+    name = tankpair.cell_name(4.375, 24, 0.13, 5.3)
+    assert name == "tankpair_w4375_f24_l130_s5300"
+    assert tankpair.parse_name(name) == dict(finger_width=4.375, fingers=24, length=0.13, side=5.3)
     assert CELL == name
 
 
@@ -133,8 +133,8 @@ def test_schematic_ports_follow_the_layout():
     text = tankpair.schematic(CELL)
     lines = text.splitlines()
     assert lines[0] == f".subckt {CELL} OUTP OUTN S VSS BP BN"
-    assert "XCP OUTP BP cap_cmim w=5.2u l=5.2u" in lines
-    assert "XCN OUTN BN cap_cmim w=5.2u l=5.2u" in lines
+    assert "XCP OUTP BP cap_cmim w=5.3u l=5.3u" in lines
+    assert "XCN OUTN BN cap_cmim w=5.3u l=5.3u" in lines
     assert "XMA OUTP OUTN S VSS sg13_lv_nmos w=105u l=0.13u ng=24" in lines
     assert "XMB OUTN OUTP S VSS sg13_lv_nmos w=105u l=0.13u ng=24" in lines
     assert "m=" not in text

@@ -1,4 +1,7 @@
+import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -79,9 +82,16 @@ def test_netlist_holds_the_designed_devices(netlist):
         for name, tank in ((f"XCP{bit}", "OUTP"), (f"XCN{bit}", "OUTN")):
             assert re.search(rf"^{name} {tank} \S+ cap_cmim w={side} l={side} m={2 ** bit}$", netlist, re.MULTILINE)
         assert re.search(rf"^XMS{bit} X{bit} B{bit} Y{bit} VSS sg13_lv_nmos .* m={2 ** bit}$", netlist, re.MULTILINE)
-    # the varactor: gate coupled from the tank, drain and source on VTUNE, well on VDD (second review, case 1)
-    assert re.search(r"^XMV1 VTUNE GVP VTUNE VDD sg13_lv_pmos .* rfmode=1$", netlist, re.MULTILINE)
-    assert re.search(r"^XMT TAIL IBIAS VDD VDD sg13_lv_pmos .* m=30$", netlist, re.MULTILINE)
+    # the varactor: gate coupled from the tank, drain, source and well on VTUNE, so that the gate's swing below
+    # VSS does not add the supply across its oxide
+    assert re.search(r"^XMV1 VTUNE GVP VTUNE VTUNE sg13_lv_pmos .* rfmode=1$", netlist, re.MULTILINE)
+    assert re.search(rf"^XMT TAIL IBIAS VDD VDD sg13_lv_pmos .* m={design['tail']['units']}$", netlist, re.MULTILINE)
+    # the gates' bias divider, its cap, and VTUNE's decoupling
+    assert re.search(r"^XRV1 GVP VG VSS rhigh w=0.5u l=20u m=1 b=0$", netlist, re.MULTILINE)
+    assert re.search(r"^XRG1 VDD VG VSS rhigh w=2u l=32.35u m=1 b=0$", netlist, re.MULTILINE)
+    assert re.search(r"^XRG2 VG VSS VSS rhigh w=2u l=4.41u m=1 b=0$", netlist, re.MULTILINE)
+    assert re.search(r"^XCG VG VSS cap_cmim w=10u l=10u m=1$", netlist, re.MULTILINE)
+    assert re.search(r"^XCT VTUNE VSS cap_cmim w=26u l=26u m=1$", netlist, re.MULTILINE)
     # no ideal element
     assert not re.search(r"^[RCLVIEGFH]\w* ", netlist, re.MULTILINE | re.IGNORECASE)
 
@@ -99,7 +109,64 @@ def test_bank_schematic_is_the_layout_generators_netlist(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [("", "begin with .subckt"),
-                                           (".subckt x A B\nXR1 A B rhigh w=1u l=1u\n.ends\n", "no kit device")])
+                                           (".subckt x A B\nXR1 A B VSS rppd w=1u l=1u\n.ends\n", "no kit device")])
 def test_sheet_of_refuses_what_it_cannot_draw(text, message):
     with pytest.raises(vco.DesignError, match=message):
         vco.sheet_of(text)
+
+
+# the tile's leads
+
+def _design_with(tmp_path, leads):
+    text = (ROOT / "design" / "vco.toml").read_text()
+    start = text.index("[leads]")
+    path = tmp_path / "vco.toml"
+    path.write_text(text[:start] + leads)
+    return path
+
+
+@pytest.mark.parametrize("leads, message", [
+    ("", r"no \[leads\]"),
+    ("[leads]\nmetal = \"TopMetal1\"\nwidth = 20.0\nspacing = 10.0\n", r"\[leads\] has no length"),
+    ("[leads]\nmetal = 5\nwidth = 20.0\nspacing = 10.0\nlength = 61.0\n", "lead metal must be one of"),
+    ("[leads]\nmetal = \"Metal5\"\nwidth = 20.0\nspacing = 10.0\nlength = 61.0\n", "lead metal must be one of"),
+    ("[leads]\nmetal = [\"TopMetal1\"]\nwidth = 20.0\nspacing = 10.0\nlength = 61.0\n", "lead metal must be one of"),
+    ("[leads]\nmetal = \"TopMetal1\"\nwidth = \"wide\"\nspacing = 10.0\nlength = 61.0\n", "not a number"),
+    ("[leads]\nmetal = \"TopMetal1\"\nwidth = 20.0\nspacing = 10.0\nlength = 0.0\n", "must be positive"),
+    ("[leads]\nmetal = \"TopMetal1\"\nwidth = 20.0\nspacing = 10.0\nlength = 19.9\n", "at least the width"),
+    ("[leads]\nmetal = \"TopMetal1\"\nwidth = 31.0\nspacing = 10.0\nlength = 61.0\n", "Slt.c"),
+    ("[leads]\nmetal = \"TopMetal1\"\nwidth = 20.0\nspacing = 10.0\nlength = 61.0\nturns = 2\n", "unknown keys"),
+])
+def test_missing_or_garbled_leads_fail(tmp_path, leads, message):
+    with pytest.raises(vco.DesignError, match=message):
+        vco.load(_design_with(tmp_path, leads))
+
+
+@pytest.mark.parametrize("leads", ["", "[leads]\nmetal = \"TopMetal1\"\nwidth = -20.0\nspacing = 10.0\nlength = 61.0\n",
+                                   "[leads\nmetal = \"TopMetal1\"\n"])
+def test_vco_command_refuses_bad_leads_in_one_line(tmp_path, leads):
+    design = _design_with(tmp_path, leads)
+    out = tmp_path / "out"
+    env = dict(os.environ, PYTHONPATH=os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])))
+    done = subprocess.run([sys.executable, "-m", "opaltank.vco", "--design", str(design), "--out", str(out),
+                           "--model", str(out / "inductor2.lib")], cwd=ROOT, env=env, capture_output=True,
+                          text=True, timeout=300)
+    assert done.returncode == 1
+    assert "Traceback" not in done.stderr
+    lines = (done.stdout + done.stderr).splitlines()
+    assert len(lines) == 1 and lines[0].startswith("error: "), lines
+    assert not (out / "inductor2.lib").exists()
+
+
+def test_build_writes_the_model_with_the_leads(netlist, tmp_path_factory):
+    from opaltank.models import inductor
+
+    design = vco.load(ROOT / "design" / "vco.toml")
+    folder = tmp_path_factory.mktemp("model")
+    vco.build(design, folder)
+    coil, leads = design["inductor"], design["leads"]
+    geometry = inductor.Geometry(int(coil["turns"]), coil["width"], coil["spacing"], coil["diameter"])
+    tile = inductor.TileLeads(leads["metal"], leads["width"], leads["spacing"], leads["length"])
+    text = (folder / "inductor2.lib").read_text()
+    assert text == inductor.lib_text(geometry, str(folder / "inductor2.lib"), tile)
+    assert re.search(r"^RtileA LA la1 ", text, re.MULTILINE) and re.search(r"^RleadA pa a1 ", text, re.MULTILINE)

@@ -23,17 +23,19 @@ def operating_point(netlists):
 
 
 def varactor_branch_conductance(frequency, tmp_path):
-    """Real part of the admittance of one side's varactor branch, from its tank net, at tt and VTUNE 0.6 V."""
+    """Real part of the admittance of one side's varactor branch, from its tank net, at tt and VTUNE 0.6 V, its gate
+    biased from the divider's share of 1.2 V."""
     varactor = vco.load()["varactor"]
+    share = varactor["divider_bottom_length"] / (varactor["divider_top_length"] + varactor["divider_bottom_length"])
     side = f"{varactor['coupling_side']:g}u"
     rf = " rfmode=1" if varactor["rfmode"] else ""
     deck = "\n".join([
         "varactor branch alone",
         "XC tank gv cap_cmim w={0} l={0} m=1".format(side),
-        f"XM vtune gv vtune vdd sg13_lv_pmos w={varactor['width']:g}u l={varactor['length']:g}u "
+        f"XM vtune gv vtune vtune sg13_lv_pmos w={varactor['width']:g}u l={varactor['length']:g}u "
         f"ng={int(varactor['fingers'])} m=1{rf}",
-        f"XR gv 0 0 rhigh w={varactor['bias_width']:g}u l={varactor['bias_length']:g}u m=1 b=0",
-        "Vdd vdd 0 1.2",
+        f"XR gv vg 0 rhigh w={varactor['bias_width']:g}u l={varactor['bias_length']:g}u m=1 b=0",
+        f"Vg vg 0 {1.2 * share:.6g}",
         "Vtune vtune 0 0.6",
         "Vtank tank 0 dc 0 ac 1",
         ".control",
@@ -59,7 +61,7 @@ def test_op_margin_against_hand_number(netlists, operating_point, tmp_path):
     active = point["gm_n"] + point["gm_p"] - point["gds_n"] - point["gds_p"]
 
     # the hand number holds the coil's and the varactor's loss at the bench's own frequency; the bench's tank
-    # also loses in the bank's off switches and their bias devices, so it reads at most the hand number
+    # also loses in the bank's off switches and their dividers, so it reads at most the hand number
     hand = active / (coil_conductance + varactor_conductance)
     assert 0.8 * hand < bench <= 1.01 * hand
 
@@ -69,10 +71,12 @@ def test_op_margin_against_hand_number(netlists, operating_point, tmp_path):
 
 def test_op_current_is_tail_and_reference(operating_point):
     design = vco.load()
-    assert 0 < operating_point["idd_op"] < 1.2 * 100e-6 * (design["tail"]["units"] + 1)
+    ratio = design["tail"]["units"] / design["tail"]["reference_units"]
+    assert 0 < operating_point["idd_op"] < 1.2 * 100e-6 * (ratio + 1)
 
 
 SUPPLY_CASE = Path("tests/cases/vco_supply_check.sp")
+RHIGH_OHM_SQ = 1360
 
 
 def test_running_current_against_the_operating_point(netlists, tmp_path):
@@ -86,6 +90,12 @@ def test_running_current_against_the_operating_point(netlists, tmp_path):
     assert measure.swing(time, waves["vd"], 30e-9, 40e-9) > 0.6
     idd_op = figures["idd_op"][0]
     design = vco.load()
-    mirror = 100e-6 * (design["tail"]["units"] + 1)
-    assert 0 < running < 1.05 * mirror
+    mirror = 100e-6 * (design["tail"]["units"] / design["tail"]["reference_units"] + 1)
+    # at code 0 every switch node's divider and the varactors' gate divider draw from VDD as well; a hand
+    # calculation from the kit's 1360 ohm/sq of rhigh
+    bank, varactor = design["bank"], design["varactor"]
+    node = RHIGH_OHM_SQ * (bank["bias_top_length"] + bank["bias_bottom_length"]) / bank["bias_width"]
+    gate = RHIGH_OHM_SQ * (varactor["divider_top_length"] + varactor["divider_bottom_length"]) / varactor["divider_width"]
+    dividers = 1.2 * (2 * (2 ** int(bank["bits"]) - 1) / node + 1 / gate)
+    assert 0 < running < 1.05 * mirror + dividers
     assert 0.75 * idd_op < running < 1.25 * idd_op

@@ -3,6 +3,8 @@
 Geometry is given as the PCell takes it (turns, and width, spacing and inner
 diameter in um). Element values are in SI units. Every function raises
 ValueError on a geometry that is missing, not finite or past the kit's limits.
+The tile's leads from the cell's ports to the tank's taps may be added in
+series with LA and LB (TileLeads).
 """
 
 import argparse
@@ -42,6 +44,7 @@ TV2_RESISTANCE = {"bcs": 0.5, "typical": 1.1, "wcs": 2.2}
 TM2_THICKNESS = 3.0e-6
 TM1_THICKNESS = 2.0e-6
 TM2_HEIGHT = 1e-9 * (400 + 640 + 420 + 4 * (540 + 490) + 850 + 2000 + 2800)
+TM1_HEIGHT = 1e-9 * (400 + 640 + 420 + 4 * (540 + 490) + 850)
 
 # SG13G2 Process Specification Rev. 1.2, section 1.1, fig. 1.1.1
 OXIDE_PERMITTIVITY = 4.1
@@ -78,7 +81,7 @@ def _whole(name, value):
     return int(value)
 
 
-def _length(name, value, minimum):
+def _length(name, value, minimum, limit="the inductor2 limit"):
     if value is None:
         raise ValueError(f"{name} is missing")
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
@@ -87,7 +90,7 @@ def _length(name, value, minimum):
     if not math.isfinite(value):
         raise ValueError(f"{name} must be finite, got {value}")
     if value < minimum - LIMIT_TOLERANCE:
-        raise ValueError(f"{name} of {value:g} um is below the inductor2 limit of {minimum:g} um")
+        raise ValueError(f"{name} of {value:g} um is below {limit} of {minimum:g} um")
     return value
 
 
@@ -160,11 +163,12 @@ class Metal:
     tc1: float
     thickness: float
     parameter: str
+    height: float
 
 
 METALS = {
-    "TopMetal1": Metal(TM1_SHEET_RESISTANCE, TM1_TC1, TM1_THICKNESS, "tm1_rsheet_ohm"),
-    "TopMetal2": Metal(SHEET_RESISTANCE, TM2_TC1, TM2_THICKNESS, "tm2_rsheet_ohm"),
+    "TopMetal1": Metal(TM1_SHEET_RESISTANCE, TM1_TC1, TM1_THICKNESS, "tm1_rsheet_ohm", TM1_HEIGHT),
+    "TopMetal2": Metal(SHEET_RESISTANCE, TM2_TC1, TM2_THICKNESS, "tm2_rsheet_ohm", TM2_HEIGHT),
 }
 
 
@@ -274,33 +278,40 @@ def _graded(length, cells):
 
 
 @lru_cache(maxsize=512)
-def _crowding(turns, width, spacing, resistivity, frequency):
-    """AC over DC resistance of `turns` TopMetal2 strips side by side, carrying one current in series."""
+def _filaments(currents, width, pitch, thickness, resistivity, frequency):
+    """AC over DC resistance of equal strips side by side at a pitch in m, each carrying its given current."""
+    strips = len(currents)
     centre_x, size_x = _graded(width * UM, WIDTH_CELLS)
-    centre_y, size_y = _graded(TM2_THICKNESS, THICKNESS_CELLS)
+    centre_y, size_y = _graded(thickness, THICKNESS_CELLS)
     lower = slice(0, THICKNESS_CELLS // 2)
     x, y = (a.ravel() for a in np.meshgrid(centre_x, centre_y[lower], indexing="ij"))
     dx, dy = (a.ravel() for a in np.meshgrid(size_x, size_y[lower], indexing="ij"))
-    pitch = (width + spacing + TURN_STEP) * UM
-    x = np.concatenate([x + k * pitch for k in range(turns)])
-    y, dx, dy = (np.tile(a, turns) for a in (y, dx, dy))
-    owner = np.repeat(np.arange(turns), x.size // turns)
+    x = np.concatenate([x + k * pitch for k in range(strips)])
+    y, dx, dy = (np.tile(a, strips) for a in (y, dx, dy))
+    owner = np.repeat(np.arange(strips), x.size // strips)
 
     # only the lower half of each strip is solved; the upper half carries the mirror image
-    # of its current, so every filament also sees its mirror at TM2_THICKNESS - y
+    # of its current, so every filament also sees its mirror at thickness - y
     # self terms use the rectangle's geometric mean distance, 0.2235 (a + b)
     across = x[:, None] - x[None, :]
     distance = np.hypot(across, y[:, None] - y[None, :])
     np.fill_diagonal(distance, 0.2235 * (dx + dy))
-    mirror = np.hypot(across, y[:, None] + y[None, :] - TM2_THICKNESS)
+    mirror = np.hypot(across, y[:, None] + y[None, :] - thickness)
     impedance = -1j * frequency * MU_0 * np.log(distance * mirror)
     impedance[np.diag_indices_from(impedance)] += resistivity / (dx * dy)
 
-    incidence = np.zeros((x.size, turns))
+    incidence = np.zeros((x.size, strips))
     incidence[np.arange(x.size), owner] = 1.0
     admittance = 2 * incidence.T @ np.linalg.solve(impedance, incidence)
-    voltage = np.linalg.solve(admittance, np.ones(turns))
-    return float(voltage.real.sum() / (turns * resistivity / (width * UM * TM2_THICKNESS)))
+    current = np.array(currents, dtype=float)
+    voltage = np.linalg.solve(admittance, current)
+    return float((voltage * current).real.sum() / (strips * resistivity / (width * UM * thickness)))
+
+
+def _crowding(turns, width, spacing, resistivity, frequency):
+    """AC over DC resistance of `turns` TopMetal2 strips side by side, carrying one current in series."""
+    pitch = (width + spacing + TURN_STEP) * UM
+    return _filaments((1.0,) * turns, width, pitch, TM2_THICKNESS, resistivity, frequency)
 
 
 def crowding_factors(turns, width, spacing, sheet_resistance, frequency):
@@ -332,7 +343,10 @@ def _ladder_fit(turns, width, spacing):
     """(excess resistance over R_dc, corner frequency) of the ladder's two parallel R-L branches."""
     resistivity = SHEET_RESISTANCE["typical"] * TM2_THICKNESS
     target = np.array([_crowding(turns, width, spacing, resistivity, f) for f in FIT_FREQUENCIES])
+    return _fit_branches(target, width)
 
+
+def _fit_branches(target, width):
     def error(logs):
         first, first_pole, second, second_pole = np.exp(logs)
         model = 1 + first * _rise(FIT_FREQUENCIES / first_pole) + second * _rise(FIT_FREQUENCIES / second_pole)
@@ -477,6 +491,151 @@ def element_values(turns, width, spacing, diameter):
     )
 
 
+# the tile's leads
+
+def mutual_inductance(length, distance):
+    """Mutual inductance in H of two parallel bars of equal length side by side, with sizes in m."""
+    # Grover: M = 2e-7 l (ln(l / d + sqrt(1 + l^2 / d^2)) - sqrt(1 + d^2 / l^2) + d / l)
+    ratio = length / distance
+    return 2e-7 * length * (math.log(ratio + math.sqrt(1 + ratio**2)) - math.sqrt(1 + 1 / ratio**2) + 1 / ratio)
+
+
+def strip_distance(width, pitch):
+    """Geometric mean distance in m of two equal thin strips side by side, width and centre pitch in m."""
+    # Grover: ln g = ((p/w + 1)^2 ln(p + w) + (p/w - 1)^2 ln(p - w)) / 2 - (p/w)^2 ln p - 3/2
+    ratio = pitch / width
+    log_g = ((ratio + 1) ** 2 * math.log(pitch + width) + (ratio - 1) ** 2 * math.log(pitch - width)) / 2
+    return math.exp(log_g - ratio**2 * math.log(pitch) - 1.5)
+
+
+@dataclass(frozen=True)
+class TileLeads:
+    """The tile's leads: two parallel strips of one metal from LA and LB to the tank's taps, in um.
+
+    length is each strip's length from the coil's port to the capacitance-weighted
+    centre of the taps; 0 leaves the leads out of the model.
+    """
+
+    metal: str
+    width: float
+    spacing: float
+    length: float
+
+    def __post_init__(self):
+        if not isinstance(self.metal, str) or self.metal not in METALS:
+            raise ValueError(f"lead metal must be one of {', '.join(METALS)}, got {self.metal!r}")
+        rules = tech.metal_rules(self.metal)
+        widest = tech.rules()["Slt_c"]
+        rule = {"TopMetal1": "TM1", "TopMetal2": "TM2"}[self.metal]
+        object.__setattr__(self, "width", _length("lead width", self.width, rules["width"] / 1000, f"{rule}.a"))
+        object.__setattr__(self, "spacing", _length("lead spacing", self.spacing, rules["space"] / 1000,
+                                                    f"{rule}.b"))
+        object.__setattr__(self, "length", _length("lead length", self.length, -math.inf))
+        if self.length < 0:
+            raise ValueError(f"lead length of {self.length:g} um must not be negative")
+        if self.width > widest + LIMIT_TOLERANCE:
+            raise ValueError(f"lead width of {self.width:g} um is over the {widest:g} um that Slt.c allows "
+                             "without slits")
+
+        # the bar and wire formulas below hold for strips longer than they are wide
+        if 0 < self.length < self.width:
+            raise ValueError(f"lead length of {self.length:g} um must be 0 or at least the width, "
+                             f"{self.width:g} um")
+
+    @property
+    def present(self):
+        return self.length > 0
+
+    def arguments(self):
+        return (f"--lead-metal {self.metal} --lead-width {self.width:g} --lead-spacing {self.spacing:g} "
+                f"--lead-length {self.length:g}")
+
+
+@dataclass(frozen=True)
+class TileLeadElements:
+    """Element values of one lead at the typical sheet resistance and 27 C, in H, ohm and F.
+
+    The two leads carry opposite currents, so each has its self-inductance less
+    the mutual inductance. The resistance is R_dc in series with two parallel R-L
+    branches fitted to the filament solution of the pair, as the turns' ladder is.
+    """
+
+    leads: TileLeads
+    squares: float
+    self_inductance: float
+    mutual_inductance: float
+    series_inductance: float
+    r_dc: float
+    r_ac: float
+    crowding: float
+    branches: tuple
+    c_ox: float
+    r_sub: float
+    c_sub: float
+
+    @property
+    def inductance(self):
+        return self.self_inductance - self.mutual_inductance
+
+
+@lru_cache(maxsize=64)
+def _lead_ladder_fit(metal, width, spacing):
+    metal = METALS[metal]
+    resistivity = metal.sheet_resistance["typical"] * metal.thickness
+    pitch = (width + spacing) * UM
+    target = np.array([_filaments((1.0, -1.0), width, pitch, metal.thickness, resistivity, f)
+                       for f in FIT_FREQUENCIES])
+    return _fit_branches(target, width)
+
+
+def tile_lead_elements(leads):
+    """Element values of each of the tile's two leads, or None when their length is 0."""
+    if not leads.present:
+        return None
+    metal = METALS[leads.metal]
+    length, width, pitch = leads.length * UM, leads.width * UM, (leads.width + leads.spacing) * UM
+    self_inductance = strip_inductance(length, width, metal.thickness)
+    mutual = mutual_inductance(length, strip_distance(width, pitch))
+
+    sheet = metal.sheet_resistance["typical"]
+    squares = leads.length / leads.width
+    r_dc = squares * sheet
+    crowding = _filaments((1.0, -1.0), leads.width, pitch, metal.thickness, sheet * metal.thickness, FREQUENCY)
+
+    omega = 2 * math.pi * FREQUENCY
+    branches = []
+    series_inductance = self_inductance - mutual
+    for excess, pole in _lead_ladder_fit(leads.metal, leads.width, leads.spacing):
+        resistance = excess * r_dc
+        branch_inductance = resistance / (2 * math.pi * pole)
+        branches.append((resistance, branch_inductance))
+        series_inductance -= branch_inductance / (1 + (omega * branch_inductance / resistance) ** 2)
+    if series_inductance <= 0:
+        raise ValueError(f"the ladder fit left no series inductance for {leads}")
+
+    # oxide under the strip and its outer sidewall; the inner sidewall faces the other lead
+    c_ox = OXIDE_PERMITTIVITY * EPSILON_0 * (length * width + length * metal.thickness) / metal.height
+
+    # The strip is taken as a thin wire on a half space: 2 pi eps l / (ln(2 l / a) - 1), with
+    # a = W / 4 for a flat band, halved, as substrate_branch takes the winding.
+    c_sub = math.pi * SILICON_PERMITTIVITY * EPSILON_0 * length / (math.log(8 * length / width) - 1)
+    r_sub = SUBSTRATE_RESISTIVITY * SILICON_PERMITTIVITY * EPSILON_0 / c_sub
+    return TileLeadElements(
+        leads=leads,
+        squares=squares,
+        self_inductance=self_inductance,
+        mutual_inductance=mutual,
+        series_inductance=series_inductance,
+        r_dc=r_dc,
+        r_ac=r_dc * crowding,
+        crowding=crowding,
+        branches=tuple(branches),
+        c_ox=c_ox,
+        r_sub=r_sub,
+        c_sub=c_sub,
+    )
+
+
 # corners and temperature
 
 def corner_position(sheet_resistance):
@@ -536,11 +695,28 @@ def series_impedance(elements, frequency, sheet_resistance=SHEET_RESISTANCE["typ
     return turn_impedance(elements, frequency, sheet_resistance, temperature) + leads
 
 
+def tile_lead_impedance(elements, frequency, sheet_resistance=SHEET_RESISTANCE["typical"], temperature=TNOM):
+    """Impedance in ohm of one of the tile's leads, net of the other's coupling, as the netlist scales it."""
+    metal = METALS[elements.leads.metal]
+    typical = metal.sheet_resistance["typical"]
+    sheet = at_corner(metal.sheet_resistance, corner_position(sheet_resistance))
+    scale = sheet / typical * (1 + metal.tc1 * (temperature - TNOM))
+    omega = 2 * math.pi * frequency
+    impedance = elements.r_dc * scale + 1j * omega * elements.series_inductance
+    for resistance, inductance in elements.branches:
+        resistance *= scale
+        impedance += resistance * 1j * omega * inductance / (resistance + 1j * omega * inductance)
+    return impedance
+
+
 # library file
 
-def command(geometry, out):
-    return (f"python3 -m opaltank.models.inductor --turns {geometry.turns} --width {geometry.width:g} "
-            f"--spacing {geometry.spacing:g} --diameter {geometry.diameter:g} --out {out}")
+def command(geometry, out, leads=None):
+    text = (f"python3 -m opaltank.models.inductor --turns {geometry.turns} --width {geometry.width:g} "
+            f"--spacing {geometry.spacing:g} --diameter {geometry.diameter:g}")
+    if leads is not None and leads.present:
+        text += f" {leads.arguments()}"
+    return f"{text} --out {out}"
 
 
 def _interpolation(table, position="corner_position"):
@@ -572,10 +748,35 @@ def _strip(lead, names, start, via_node, end):
     return lines
 
 
-def _subcircuit(geometry, values):
+def _tile_lead(tile, side, start, end):
+    """Netlist lines of one of the tile's leads, from node start (LA or LB) to node end at the coil's port."""
+    metal = METALS[tile.leads.metal]
+    (r2, l2), (r3, l3) = tile.branches
+    typical = metal.sheet_resistance["typical"]
+    nodes = [f"l{side}1", f"l{side}2", f"l{side}3"]
+    scaled = f"*{metal.parameter}}} tc1={metal.tc1:g}"
+    upper = side.upper()
+    return [
+        f"Rtile{upper} {start} {nodes[0]} {{{tile.squares:.6g}{scaled}",
+        f"Rtile{upper}2 {nodes[0]} {nodes[1]} {{{r2 / typical:.6g}{scaled}",
+        f"Ltile{upper}2 {nodes[0]} {nodes[1]} {l2:.6g}",
+        f"Rtile{upper}3 {nodes[1]} {nodes[2]} {{{r3 / typical:.6g}{scaled}",
+        f"Ltile{upper}3 {nodes[1]} {nodes[2]} {l3:.6g}",
+        f"Ltile{upper} {nodes[2]} {end} {tile.series_inductance:.6g}",
+        f"CoxT{upper}1 {start} st{side}1 {tile.c_ox / 2:.6g}",
+        f"RsubT{upper}1 st{side}1 SUB {2 * tile.r_sub:.6g}",
+        f"CsubT{upper}1 st{side}1 SUB {tile.c_sub / 2:.6g}",
+        f"CoxT{upper}2 {end} st{side}2 {tile.c_ox / 2:.6g}",
+        f"RsubT{upper}2 st{side}2 SUB {2 * tile.r_sub:.6g}",
+        f"CsubT{upper}2 st{side}2 SUB {tile.c_sub / 2:.6g}",
+    ]
+
+
+def _subcircuit(geometry, values, tile=None):
     rsheet = SHEET_RESISTANCE["typical"]
     (r2, l2), (r3, l3) = values.branches
     (lead_a, lead_b), underpasses = values.leads.ports, values.leads.underpasses
+    port_a, port_b = ("pa", "pb") if tile is not None else ("LA", "LB")
     check = (f"abs(w-{geometry.width:g}u)<1n && abs(s-{geometry.spacing:g}u)<1n "
              f"&& abs(d-{geometry.diameter:g}u)<1n && nr_r=={geometry.turns} && m==1")
 
@@ -588,10 +789,20 @@ def _subcircuit(geometry, values):
         f".param tm1_rsheet_ohm={_interpolation(TM1_SHEET_RESISTANCE)}",
         f".param tv2_ohm={_interpolation(TV2_RESISTANCE)}",
         "",
+    ]
+    if tile is not None:
+        lines += [
+            "* the tile's leads from LA and LB to the cell's ports, each net of the other's coupling,",
+            "* with their oxide and substrate, half at each end",
+            *_tile_lead(tile, "a", "LA", port_a),
+            *_tile_lead(tile, "b", "LB", port_b),
+            "",
+        ]
+    lines += [
         "* port leads",
-        *_strip(lead_a, ("leadA", "viaA"), "LA", "a1", "a2"),
+        *_strip(lead_a, ("leadA", "viaA"), port_a, "a1", "a2"),
         f"LleadA a2 ta {values.lead_inductances[0]:.6g}",
-        *_strip(lead_b, ("leadB", "viaB"), "LB", "b1", "b2"),
+        *_strip(lead_b, ("leadB", "viaB"), port_b, "b1", "b2"),
         f"LleadB b2 tb {values.lead_inductances[1]:.6g}",
         "",
         "* turns",
@@ -629,40 +840,59 @@ def _values(geometry):
     return element_values(geometry.turns, geometry.width, geometry.spacing, geometry.diameter)
 
 
-def lib_text(geometry, out):
-    """Text of the ngspice library file of one geometry, whose header names out as the command's target."""
+def _tile(leads):
+    return None if leads is None else tile_lead_elements(leads)
+
+
+def lib_text(geometry, out, leads=None):
+    """Text of the ngspice library file of one geometry, whose header names out as the command's target.
+
+    With leads of a length above 0, the tile's leads are in series with LA and LB.
+    """
     values = _values(geometry)
+    tile = _tile(leads)
     r_ac = series_impedance(values, FREQUENCY).real
     header = [
         "* inductor2 lumped model generated by opaltank.models.inductor. Edit the generator, not this file.",
-        f"* command: {command(geometry, out)}",
+        f"* command: {command(geometry, out, leads)}",
         f"* geometry: {geometry.turns} turns, width {geometry.width:g} um, spacing {geometry.spacing:g} um, "
         f"inner diameter {geometry.diameter:g} um",
         f"* L {values.total_inductance * 1e9:.4g} nH (turns {values.inductance * 1e9:.4g} nH, leads "
         f"{values.lead_inductance * 1e12:.3g} pH), R_dc {values.total_r_dc:.4g} ohm, R_ac {r_ac:.4g} ohm at 5 GHz "
         f"and C_ox {values.c_ox * 1e15:.4g} fF, at tm2_rsheet_ohm 0.011 and 27 C",
         "* The model stands for the whole cell, leads and TopVia2 arrays included.",
+    ]
+    if tile is not None:
+        lead_ac = tile_lead_impedance(tile, FREQUENCY).real
+        header += [
+            f"* In series with LA and LB, the tile's leads: {leads.metal}, {leads.width:g} um wide, "
+            f"{leads.spacing:g} um apart, {leads.length:g} um each,",
+            f"* each L {tile.inductance * 1e12:.3g} pH net of coupling (self {tile.self_inductance * 1e12:.3g} pH, "
+            f"mutual {tile.mutual_inductance * 1e12:.3g} pH), R_dc {tile.r_dc:.4g} ohm, R_ac {lead_ac:.4g} ohm "
+            f"at 5 GHz and C_ox {tile.c_ox * 1e15:.3g} fF.",
+        ]
+    header += [
         "* The deck that includes this file must set tm2_rsheet_ohm with .param.",
         "* The metal and via resistances follow it, and the metal ones scale with tc1.",
         "",
     ]
-    return "\n".join(header + _subcircuit(geometry, values)) + "\n"
+    return "\n".join(header + _subcircuit(geometry, values, tile)) + "\n"
 
 
-def write_lib(geometry, path):
-    """Write the ngspice library file of one geometry to path."""
-    Path(path).write_text(lib_text(geometry, str(path)))
+def write_lib(geometry, path, leads=None):
+    """Write the ngspice library file of one geometry, and of the tile's leads if given, to path."""
+    Path(path).write_text(lib_text(geometry, str(path), leads))
 
 
 # simulation
 
-def _deck(geometry, frequency, corner, library, multiplier):
+def _deck(geometry, frequency, corner, library, multiplier, leads=None):
     lines = [
         "inductor2 differential impedance across LA and LB with SUB grounded",
         f".param tm2_rsheet_ohm={SHEET_RESISTANCE[corner]}",
     ]
     if library is None:
-        lines += _subcircuit(geometry, _values(geometry))
+        lines += _subcircuit(geometry, _values(geometry), _tile(leads))
     lines += [
         "Va la 0 dc 0 ac 0.5",
         "Vb lb 0 dc 0 ac 0.5 180",
@@ -683,18 +913,20 @@ def _deck(geometry, frequency, corner, library, multiplier):
     return "\n".join(lines)
 
 
-def simulate(geometry, frequency=FREQUENCY, corner="typical", temperature=TNOM, library=None, multiplier=1):
+def simulate(geometry, frequency=FREQUENCY, corner="typical", temperature=TNOM, library=None, multiplier=1,
+             leads=None):
     """Differential figures of the model from an ngspice .ac, with LA and LB driven in antiphase.
 
     Returns resistance, reactance and parallel loss resistance in ohm across LA
     and LB, the inductance in H and Q = Im(Z) / Re(Z). library names a generated
-    file to include; without it the subcircuit is written into the deck. The
-    instance is written as the kit's xschem symbol writes it, with m=multiplier.
+    file to include; without it the subcircuit is written into the deck, with the
+    tile's leads if given. The instance is written as the kit's xschem symbol
+    writes it, with m=multiplier.
     """
     if corner not in SHEET_RESISTANCE:
         raise ValueError(f"corner must be one of {', '.join(CORNERS)}, got {corner!r}")
     netlists = [library] if library is not None else []
-    figures, _ = spice.run(_deck(geometry, frequency, corner, library, multiplier), netlists=netlists,
+    figures, _ = spice.run(_deck(geometry, frequency, corner, library, multiplier, leads), netlists=netlists,
                            process=CORNER_PROCESS[corner], temp=temperature, expect=["r_ohm", "x_ohm", "rp_ohm"])
     resistance, reactance = figures["r_ohm"][0], figures["x_ohm"][0]
     return {
@@ -706,16 +938,51 @@ def simulate(geometry, frequency=FREQUENCY, corner="typical", temperature=TNOM, 
     }
 
 
-def parallel_resistance(geometry, frequency=FREQUENCY, corner="typical", temperature=TNOM):
-    """Parallel loss resistance in ohm across LA and LB at a frequency.
+def parallel_resistance(geometry, frequency=FREQUENCY, corner="typical", temperature=TNOM, leads=None):
+    """Parallel loss resistance in ohm across LA and LB at a frequency, with the tile's leads if given.
 
     Half of it is the Rp of the half circuit, from one tank net to the common
     mode, which sizing.startup_margin takes.
     """
-    return simulate(geometry, frequency, corner, temperature)["rp"]
+    return simulate(geometry, frequency, corner, temperature, leads=leads)["rp"]
 
 
-def report(geometry):
+def _lead_report(geometry, leads):
+    tile = tile_lead_elements(leads)
+    lines = [
+        "",
+        f"Tile leads: {leads.metal}, {leads.width:g} um wide and {leads.spacing:g} um apart, {leads.length:g} um "
+        f"each ({tile.squares:.2f} squares), in series with LA and LB.",
+        "",
+        "| part | L (pH) | R_dc at typical, 27 C (ohm) | R_ac at 5 GHz (ohm) |",
+        "|---|---|---|---|",
+        f"| each lead alone | {tile.self_inductance * 1e12:.2f} | {tile.r_dc:.4f} | |",
+        f"| mutual inductance | {tile.mutual_inductance * 1e12:.2f} | | |",
+        f"| each lead, net of coupling | {tile.inductance * 1e12:.2f} | {tile.r_dc:.4f} | "
+        f"{tile_lead_impedance(tile, FREQUENCY).real:.4f} |",
+        f"| both leads | {2 * tile.inductance * 1e12:.2f} | {2 * tile.r_dc:.4f} | "
+        f"{2 * tile_lead_impedance(tile, FREQUENCY).real:.4f} |",
+        "",
+        f"R_ac over R_dc of the pair at 5 GHz, typical: {tile.crowding:.3f}.",
+        f"Each lead: C_ox {tile.c_ox * 1e15:.2f} fF, Rsub {tile.r_sub:.0f} ohm, Csub {tile.c_sub * 1e15:.2f} fF.",
+        "",
+        "The coil with the tile's leads, from their far ends, as the VCO sees it:",
+        "",
+        "| corner | temperature (C) | leads R_dc (ohm) | leads R_ac (ohm) | Q | Rp / 2 (ohm) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner in CORNERS:
+        rsheet = SHEET_RESISTANCE[corner]
+        for temperature in (-40, 27, 125):
+            r_dc = 2 * tile_lead_impedance(tile, 0.0, rsheet, temperature).real
+            r_ac = 2 * tile_lead_impedance(tile, FREQUENCY, rsheet, temperature).real
+            figures = simulate(geometry, corner=corner, temperature=temperature, leads=leads)
+            lines.append(f"| {corner} | {temperature} | {r_dc:.3f} | {r_ac:.3f} | {figures['q']:.2f} | "
+                         f"{figures['rp'] / 2:.0f} |")
+    return lines
+
+
+def report(geometry, tile_leads=None):
     values = _values(geometry)
     leads = values.leads
     port_cuts = " and ".join(str(sum(lead.arrays)) for lead in leads.ports if lead.arrays) or "no"
@@ -757,6 +1024,8 @@ def report(geometry):
             figures = simulate(geometry, corner=corner, temperature=temperature)
             lines.append(f"| {corner} | {temperature} | {r_dc:.3f} | {r_ac:.3f} | {figures['q']:.2f} | "
                          f"{figures['rp'] / 2:.0f} |")
+    if tile_leads is not None and tile_leads.present:
+        lines += _lead_report(geometry, tile_leads)
     return "\n".join(lines)
 
 
@@ -769,7 +1038,14 @@ def parser():
     result.add_argument("--diameter", type=float, required=True, help="inner diameter, um")
     result.add_argument("--out", help="library file to write")
     result.add_argument("--report", action="store_true", help="print L, R, Q and Rp at the passive corners")
+    result.add_argument("--lead-metal", choices=sorted(METALS), help="metal of the tile's leads")
+    result.add_argument("--lead-width", type=float, help="width of each of the tile's leads, um")
+    result.add_argument("--lead-spacing", type=float, help="gap between the tile's leads, um")
+    result.add_argument("--lead-length", type=float, help="length of each of the tile's leads, um")
     return result
+
+
+LEAD_ARGUMENTS = ("lead_metal", "lead_width", "lead_spacing", "lead_length")
 
 
 def main(argv=None):
@@ -777,14 +1053,22 @@ def main(argv=None):
     arguments = arguments_parser.parse_args(argv)
     if arguments.out is None and not arguments.report:
         arguments_parser.error("give --out, --report or both")
+    given = [getattr(arguments, name) is not None for name in LEAD_ARGUMENTS]
+    if any(given) and not all(given):
+        arguments_parser.error("give all four of --lead-metal, --lead-width, --lead-spacing and --lead-length, "
+                               "or none")
     try:
         geometry = Geometry(arguments.turns, arguments.width, arguments.spacing, arguments.diameter)
+        leads = None
+        if all(given):
+            leads = TileLeads(arguments.lead_metal, arguments.lead_width, arguments.lead_spacing,
+                              arguments.lead_length)
     except ValueError as error:
         arguments_parser.error(str(error))
     if arguments.out is not None:
-        write_lib(geometry, arguments.out)
+        write_lib(geometry, arguments.out, leads)
     if arguments.report:
-        print(report(geometry))
+        print(report(geometry, leads))
     return 0
 
 

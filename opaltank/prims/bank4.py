@@ -5,9 +5,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import route, tech
+from .. import pcells, route, tech
 from . import switch
-from .common import Device, Drawer, Record, deck_header, layer_boxes
+from .common import Device, Drawer, Record, check_finger, deck_header, layer_boxes, tap_ring
+from .switch import contact_pad
 
 NAME_PREFIX = "bank4"
 BENCH_NAME = "bank_codes"
@@ -16,10 +17,10 @@ BITS = 4
 PORTS = ["OUTP", "OUTN"] + [f"B{k}" for k in range(BITS)] + ["VDD", "VSS"]
 FREQUENCY_HZ = 5e9
 
-# tank seen by the bank's steps: the VCO's schematic at tt, code 0 and VTUNE 0.6 V oscillates at 6.124 GHz on
-# benches/op.sp, which with the coil's 1.536 nH is 440 fF across OUTP-OUTN
+# tank seen by the bank's steps: the VCO's schematic at tt, code 0 and VTUNE 0.6 V oscillates at 5.839 GHz on
+# benches/op.sp, which with the coil's 1.536 nH is 484 fF across OUTP-OUTN
 COIL_H = 1.536e-9
-TANK_CODE0_F = 440e-15
+TANK_CODE0_F = 484e-15
 
 TANK_LAYER = "TopMetal1"
 CONTROL_LAYER = "Metal3"
@@ -28,12 +29,23 @@ TAP_LAYER = "Metal2"
 TANK_CURRENT_MA = 4.0
 # neighbouring rings stay apart, so that each stays one closed loop for the checker; their pSD keeps 0.31 um
 RING_GAP_NM = 600
-# control buses sit on every other Metal3 track: a via stack's pad beside a bus on the next track is too close
-CONTROL_FIRST_NM = 3280
+# the control buses, each bit's B and NB side by side, sit on every other Metal3 track from the first one clear
+# of the switch cells' node stacks: a via stack's pad beside a bus on the next track is too close
+CONTROL_FIRST_NM = 1230
 CONTROL_STEP_NM = 820
 PIN_REACH_NM = 1000
 
+# inverter block: the nmos and pmos rows, the n-tap over the pmos row, all in one p-tap ring
+RING_CLEARANCE_NM = 600
+PTAP_WIDTH_NM = 780
+NTAP_NM = 1000
+NTAP_GAP_NM = 600
+DRAIN_STRAP_NM = 210
+# the output cut's Metal2, which stands alone, is drawn this tall to meet Metal2's least area
+STUB_NM = 500
+
 NAME = re.compile(r"^bank4$")
+INVERTER_KEYS = {"pmos": "inverter_pmos_width", "nmos": "inverter_nmos_width", "length": "inverter_length"}
 
 
 def cell_name():
@@ -49,9 +61,13 @@ def parse_name(name):
 SWEEP = ["bank4"]
 
 
+def _bank(path):
+    return tomllib.loads(Path(path).read_text()).get("bank", {})
+
+
 def unit_name(path=DESIGN):
     """The switch cell of the design's [bank], by its name."""
-    bank = tomllib.loads(Path(path).read_text()).get("bank", {})
+    bank = _bank(path)
     keys = ("unit_side", "switch_width", "switch_fingers", "switch_length", "bits")
     for key in keys:
         value = bank.get(key)
@@ -65,6 +81,20 @@ def unit_name(path=DESIGN):
     return switch.cell_name(bank["unit_side"], bank["switch_width"], int(fingers), bank["switch_length"])
 
 
+def inverter_sizes(path=DESIGN):
+    """Widths of the inverter's pmos and nmos and their length in um, from the design's [bank]."""
+    bank = _bank(path)
+    sizes = {}
+    for role, key in INVERTER_KEYS.items():
+        value = bank.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise ValueError(f"{path}: [bank] {key} = {value!r} is not a positive size in um")
+        sizes[role] = float(value)
+    for role in ("pmos", "nmos"):
+        check_finger(sizes[role], sizes["length"])
+    return sizes
+
+
 def row_bits(bits=BITS):
     """Bit of each row from the bottom: the ruler sequence, which puts every bit's centroid on the middle row."""
     rows = []
@@ -74,9 +104,12 @@ def row_bits(bits=BITS):
     return rows
 
 
-def control_x(bit, bits=BITS):
-    """Distance of a bit's control bus from the axis; the most significant bit, with the most taps, is nearest."""
-    return CONTROL_FIRST_NM + CONTROL_STEP_NM * (bits - 1 - bit)
+def control_x(kind, bit, bits=BITS):
+    """Distance of a bit's B or NB bus from the axis; the most significant bit, with the most taps, is nearest."""
+    if kind not in ("B", "NB"):
+        raise ValueError(f"no control bus {kind!r}")
+    track = 2 * (bits - 1 - bit) + (kind == "NB")
+    return CONTROL_FIRST_NM + CONTROL_STEP_NM * track
 
 
 def gate_contact(layout, unit, pin):
@@ -100,12 +133,110 @@ def gate_tap(draw, x, y):
     draw.box("Metal2", x - side, y - side, x + side, y + side)
 
 
+def cut_up(draw, x, y, height=None):
+    """Via1 on Metal1 that already encloses it, and its Metal2 landing, taller where it stands alone."""
+    rule = tech.via_rules("Metal1")
+    half = rule["size"] // 2
+    pad = half + rule["upper"]
+    reach = max(pad, (height or 0) // 2)
+    draw.box("Via1", x - half, y - half, x + half, y + half)
+    draw.box("Metal2", x - pad, y - reach, x + pad, y + reach)
+
+
+def inverters(layout, sizes):
+    """The bits' inverters in a cell of their own, each between the left copies of its B bus (nearer the axis)
+    and its NB bus, in one p-tap ring with the pmos row in an n-well over the nmos row.
+
+    Returns the cell and, in its coordinates, each bit's input and output cut, the point for the VDD stack and
+    the inverters' records.
+    """
+    cell = layout.create_cell("bank4_inverters")
+    draw = Drawer(layout, cell)
+    nmos = pcells.device(layout, "nmos", w=sizes["nmos"], l=sizes["length"], ng=1)
+    pmos = pcells.device(layout, "pmos", w=sizes["pmos"], l=sizes["length"], ng=1)
+    m1_space = tech.rule_nm("M1_b")
+    end = tech.via_rules("Metal1")["size"] // 2 + tech.rule_nm("V1_c1")
+    well = tech.rule_nm("NW_c")
+
+    rows = {}
+    for kind, device in (("nmos", nmos), ("pmos", pmos)):
+        active = device.bbox_per_layer(draw.index("Activ"))
+        polys = layer_boxes(layout, device, "GatPoly")
+        strips = sorted(layer_boxes(layout, device, "Metal1"))
+        if len(polys) != 1 or len(strips) != 2:
+            raise RuntimeError(f"unexpected {kind} PCell: {len(polys)} gates, {len(strips)} contact columns")
+        gate = db.Box(*polys[0])
+        rows[kind] = dict(device=device, active=active, gate=gate, strips=strips, x=-gate.center().x)
+
+    # the gate pad between the rows keeps the least Metal1 space from both rows' strips, the n-well its own
+    # space from the nmos
+    n_row, p_row = rows["nmos"], rows["pmos"]
+    pad_half = tech.rule_nm("Cnt_a") // 2 + tech.rule_nm("M1_c1")
+    gate_y = n_row["active"].top + m1_space + end
+    p_y = tech.snap_up(max(gate_y + end + m1_space, n_row["active"].top + tech.rule_nm("NW_d") + well)
+                       - p_row["active"].bottom)
+    rows["nmos"]["y"], rows["pmos"]["y"] = 0, p_y
+
+    inputs, outputs, devices, sources = {}, {}, [], []
+    for bit in range(BITS):
+        x = -(control_x("B", bit) + control_x("NB", bit)) // 2
+        for kind, row in rows.items():
+            draw.place(row["device"], x + row["x"], row["y"])
+            name = "MIN" if kind == "nmos" else "MIP"
+            devices.append(Device(f"{name}{bit}", f"sg13_lv_{kind}", x, row["y"] + row["active"].center().y, 1,
+                                  f"NB{bit}"))
+
+        # gate: poly from row to row, its pad between them widened on the source side to Metal1's least area
+        draw.box("GatPoly", x + n_row["gate"].left + n_row["x"], n_row["gate"].bottom,
+                 x + n_row["gate"].right + n_row["x"], p_y + p_row["gate"].top)
+        contact_pad(draw, x, gate_y)
+        draw.box("Metal1", x - pad_half, gate_y - end, x + pad_half + m1_space, gate_y + end)
+        inputs[bit] = (x, gate_y)
+
+        # drains on the NB side, joined by a strap kept clear of the gate pad
+        strap = x - pad_half - m1_space
+        draw.box("Metal1", strap - DRAIN_STRAP_NM, n_row["active"].top - 10, strap,
+                 p_y + p_row["strips"][0][1] + 10)
+        for row in rows.values():
+            drain = row["strips"][0]
+            draw.box("Metal1", strap - DRAIN_STRAP_NM, row["y"] + drain[1], x + row["x"] + drain[2],
+                     row["y"] + drain[3])
+        outputs[bit] = (strap - DRAIN_STRAP_NM // 2, p_y + p_row["active"].center().y)
+        sources.append([x + row["x"] + row["strips"][1][0] for row in rows.values()])
+
+    # n-tap over the pmos row, reaching past the axis for the VDD stack
+    left = min(x for x, _ in inputs.values()) - pad_half - m1_space - DRAIN_STRAP_NM
+    right = NTAP_NM
+    ntap_y = p_y + p_row["active"].top + NTAP_GAP_NM
+    ntap = pcells.device(layout, "ntap1", w=tech.um(right - left), l=tech.um(NTAP_NM))
+    draw.place(ntap, left, ntap_y)
+    ntap_metal = db.Box(*layer_boxes(layout, ntap, "Metal1")[0]).moved(left, ntap_y)
+    source_width = p_row["strips"][1][2] - p_row["strips"][1][0]
+    for _, p_source in sources:
+        draw.box("Metal1", p_source, p_y + p_row["strips"][1][3] - 10, p_source + source_width,
+                 ntap_metal.bottom + 10)
+    draw.box("NWell", left - well, p_y + p_row["active"].bottom - well, right + well, ntap_y + NTAP_NM + well)
+
+    # p-tap ring round the block, the nmos sources dropped onto it
+    content = cell.bbox()
+    inner = db.Box(-tech.snap_up(-content.left + RING_CLEARANCE_NM), -tech.snap_up(-content.bottom + RING_CLEARANCE_NM),
+                   tech.snap_up(content.right + RING_CLEARANCE_NM), tech.snap_up(content.top + RING_CLEARANCE_NM))
+    _, _, hole = tap_ring(draw, inner, "ptap", PTAP_WIDTH_NM)
+    n_strip = n_row["strips"][1]
+    for n_source, _ in sources:
+        draw.box("Metal1", n_source, hole.bottom - 10, n_source + n_strip[2] - n_strip[0], n_strip[3])
+
+    return cell, inputs, outputs, (0, ntap_metal.center().y), devices
+
+
 def draw(layout, name=None):
     """The 4-bit bank: 15 switch cells in one column on the tank's axis at x = 0, OUTP's plates on the left and
-    OUTN's on the right, a TopMetal1 spine on each side, and the control and VDD buses on Metal3."""
+    OUTN's on the right, a TopMetal1 spine on each side, the bits' B and NB buses on Metal3, and above the column
+    the inverters that make each NB from its B."""
     name = name or cell_name()
     parse_name(name)
     unit_cell = unit_name()
+    sizes = inverter_sizes()
     cell = layout.create_cell(name)
     draw = Drawer(layout, cell)
     record = Record(cell=name, ports=list(PORTS))
@@ -114,8 +245,7 @@ def draw(layout, name=None):
     pins = {net: route.find_pin(unit, net) for net in switch.PORTS}
     activ = unit.bbox_per_layer(draw.index("Activ"))
     gate = gate_contact(layout, unit, pins["B"])
-    ntap = pins["VDD"].shape.bbox()
-    vdd_y = ntap.center().y
+    inverse_y = pins["NB"].box.center().y
     plate = pins["OUTP"].box
 
     # rows, gate pads on Metal2 tracks
@@ -127,10 +257,10 @@ def draw(layout, name=None):
     units = {bit: 0 for bit in range(BITS)}
     for bit, y in zip(bits, offsets):
         draw.place(unit, 0, y)
+        nets = {"X": f"X{bit}_{units[bit]}", "Y": f"Y{bit}_{units[bit]}", "B": f"B{bit}"}
         for device in unit_record.devices:
-            net = {"X": f"X{bit}_{units[bit]}", "Y": f"Y{bit}_{units[bit]}"}.get(device.net, device.net)
             record.devices.append(Device(f"{device.name}{bit}", device.model, device.x_nm, device.y_nm + y,
-                                         device.fingers, net))
+                                         device.fingers, nets.get(device.net, device.net)))
         units[bit] += 1
 
     # VSS rings joined across the gaps
@@ -145,29 +275,54 @@ def draw(layout, name=None):
     path = [(TANK_LAYER, (spine_x, offsets[0] + plate_y)), (TANK_LAYER, (spine_x, offsets[-1] + plate_y))]
     record.routes = list(route.route_mirrored(cell, "OUTP", "OUTN", path, 0, TANK_CURRENT_MA))
 
-    # gate taps to the bit's buses
-    top = offsets[-1] + unit.bbox().top + PIN_REACH_NM
+    # inverters above the column, flattened into the bank so that its only instances stay its rows; their
+    # ring joined to the top row's
+    block, inputs, outputs, vdd, devices = inverters(layout, sizes)
+    block_ring = block.bbox_per_layer(draw.index("Activ"))
+    block_y = offsets[-1] + activ.top + RING_GAP_NM - block_ring.bottom
+    children = list(block.each_child_cell())
+    cell.insert(db.CellInstArray(block.cell_index(), db.Trans(0, block_y))).flatten()
+    layout.delete_cell(block.cell_index())
+    for child in children:
+        if layout.cell(child).parent_cells() == 0:
+            layout.delete_cell(child)
+    record.devices += [Device(d.name, d.model, d.x_nm, d.y_nm + block_y, d.fingers, d.net) for d in devices]
+    joint = pins["VSS"].box
+    draw.box("Metal1", joint.left, offsets[-1] + vss.top, joint.right, block_y + block_ring.bottom + PTAP_WIDTH_NM // 2)
+    top = block_y + block_ring.top + PIN_REACH_NM
+
+    # gate and NB taps to the bit's buses
     lowest = {}
     for bit, y in zip(bits, offsets):
-        x = control_x(bit)
-        tap_y = y + gate.y
-        gate_tap(draw, 0, tap_y)
-        tap = [(CONTROL_LAYER, (-x, tap_y)), (TAP_LAYER, (-x, tap_y)), (TAP_LAYER, (x, tap_y)),
-               (CONTROL_LAYER, (x, tap_y))]
-        record.routes.append(route.draw_route(cell, f"B{bit}", tap))
-        lowest.setdefault(bit, tap_y)
+        gate_tap(draw, 0, y + gate.y)
+        draw.via("Metal1", 0, y + inverse_y)
+        for kind, tap in (("B", y + gate.y), ("NB", y + inverse_y)):
+            x = control_x(kind, bit)
+            path = [(CONTROL_LAYER, (-x, tap)), (TAP_LAYER, (-x, tap)), (TAP_LAYER, (x, tap)),
+                    (CONTROL_LAYER, (x, tap))]
+            record.routes.append(route.draw_route(cell, f"{kind}{bit}", path))
+            lowest.setdefault((kind, bit), tap)
 
-    # each bit's bus is drawn on both sides of the axis, though one would do, so that X and Y see the same wiring
-    for bit, start in sorted(lowest.items()):
-        for x in (-control_x(bit), control_x(bit)):
-            record.routes.append(route.draw_route(cell, f"B{bit}", route.straight((x, start), (x, top),
-                                                                                  CONTROL_LAYER)))
+    # each bit's buses are drawn on both sides of the axis, though one would do, so that X and Y see the same
+    # wiring; B runs on to its pin past its inverter's gate, NB ends at its inverter's drains
+    pad = tech.via_rules("Metal1")["size"] // 2 + tech.via_rules("Metal1")["upper"]
+    for (kind, bit), start in sorted(lowest.items()):
+        x, y = inputs[bit] if kind == "B" else outputs[bit]
+        y += block_y
+        end = top if kind == "B" else y
+        for sign in (-1, 1):
+            record.routes.append(route.draw_route(cell, f"{kind}{bit}", route.straight(
+                (sign * control_x(kind, bit), start), (sign * control_x(kind, bit), end), CONTROL_LAYER)))
+        bus = -control_x(kind, bit)
+        cut_up(draw, x, y, height=None if kind == "B" else STUB_NM)
+        draw.box("Metal2", min(x, bus) - pad, y - pad, max(x, bus) + pad, y + pad)
+        draw.via("Metal2", bus, y)
+        draw.box(CONTROL_LAYER, -bus - pad, y - pad, -bus + pad, y + pad)
 
-    # VDD stacks and bus
-    for y in offsets:
-        record.routes.append(route.draw_route(cell, "VDD", route.stack((0, y + vdd_y), "Metal1", CONTROL_LAYER)))
-    record.routes.append(route.draw_route(cell, "VDD", route.straight((0, offsets[0] + vdd_y), (0, top),
-                                                                      CONTROL_LAYER)))
+    # VDD from the n-tap up to its pin
+    vdd = (vdd[0], vdd[1] + block_y)
+    record.routes.append(route.draw_route(cell, "VDD", route.stack(vdd, "Metal1", CONTROL_LAYER)))
+    record.routes.append(route.draw_route(cell, "VDD", route.straight(vdd, (0, top), CONTROL_LAYER)))
 
     # the switch cell's own labels give way to the bank's, so that a broken tap shows in LVS
     for metal in tech.METALS:
@@ -179,7 +334,7 @@ def draw(layout, name=None):
     # pins
     half = tech.metal_rules(CONTROL_LAYER)["width"] // 2
     for bit in range(BITS):
-        x = -control_x(bit)
+        x = -control_x("B", bit)
         draw.pin(CONTROL_LAYER, f"B{bit}", db.Box(x - half, top - PIN_REACH_NM // 2, x + half, top + half))
     draw.pin(CONTROL_LAYER, "VDD", db.Box(-half, top - PIN_REACH_NM // 2, half, top + half))
     for net, box in (("OUTP", plate), ("OUTN", pins["OUTN"].box)):
@@ -199,7 +354,7 @@ def schematic(name):
     units = {bit: 0 for bit in range(BITS)}
     for bit in row_bits():
         count = units[bit]
-        nets = {"X": f"X{bit}_{count}", "Y": f"Y{bit}_{count}", "B": f"B{bit}"}
+        nets = {"X": f"X{bit}_{count}", "Y": f"Y{bit}_{count}", "B": f"B{bit}", "NB": f"NB{bit}"}
         for line in body:
             words = line.split()
             instance = f"{words[0]}{bit}_{count}"
@@ -207,6 +362,11 @@ def schematic(name):
             terminals = [nets.get(word, word) for word in words[1:model]]
             lines.append(" ".join([instance] + terminals + words[model:]))
         units[bit] += 1
+    sizes = inverter_sizes()
+    length = f"{sizes['length']:g}u"
+    for bit in range(BITS):
+        lines.append(f"XMIP{bit} NB{bit} B{bit} VDD VDD sg13_lv_pmos w={sizes['pmos']:g}u l={length} ng=1")
+        lines.append(f"XMIN{bit} NB{bit} B{bit} VSS VSS sg13_lv_nmos w={sizes['nmos']:g}u l={length} ng=1")
     return "\n".join(lines + [".ends", ""])
 
 
@@ -337,7 +497,7 @@ ROWS = [
         "min": 0.5,
         "unit": "",
         "about": "least frequency step f(k) - f(k+1) over the mean step, the extracted bank's capacitance added to "
-                 "a 440 fF tank (the VCO's schematic at tt and code 0, 6.124 GHz) across the 1.536 nH coil",
+                 "a 484 fF tank (the VCO's schematic at tt and code 0, 5.839 GHz) across the 1.536 nH coil",
     },
     {
         "name": "bank_step_high",

@@ -39,7 +39,7 @@ SWEEP = [
     "mim_a2x2_s5100",
     "mim_a4x2_s5100",
     "mim_a1x1_s75000",
-    "mim_a4x2_s5200",
+    "mim_a4x2_s5300",
 ]
 
 

@@ -8,6 +8,7 @@ MODEL = "sg13_lv_pmos"
 PORTS = ["IBIAS", "TAIL", "VDD"]
 FINGERS = 2
 RATIOS = (8, 32)
+REFERENCES = (1, 4)
 
 BUS_SPACE_NM = 300
 GATE_BUS_NM = 500
@@ -24,60 +25,109 @@ SWEEP = [
     "mirror_pmos_r30_w6500_l300",
     "mirror_pmos_r32_w6500_l300",
     "mirror_pmos_r8_w10000_l2000",
+    "mirror_pmos_r60_k4_w4875_l300",
+    "mirror_pmos_r16_k2_w2000_l130",
 ]
 
 # bench bias
-DESIGN = dict(ratio=30, finger_width=6.5, length=0.3)
+DESIGN = dict(ratio=60, references=4, finger_width=4.875, length=0.3)
 REFERENCE_UA = 100.0
 HEADROOM_V = 0.3
 
-# the minimum-length cell sets the bound: its diode sits near 0.72 V against 0.3 V on TAIL at
-# slow_cold_low, which costs 25 % of the ratio; the design's 0.3 um unit loses 6 to 9.4 %
+# the minimum-length cells set the bound: at slow_cold_low their diodes sit at 0.66 to 0.72 V against 0.3 V on
+# TAIL, which costs 26 % of the ratio; the design's tail, 60 over 4 units of 0.3 um, loses 2.8 to 8.4 %
+# (signoff run signoff/prims.toml, 2026-12-24)
 ROWS = [
     dict(name="mirror_ratio_error", figure="mirror.ratio_error_abs_pct", max=30.0, unit="%",
-         about="|I(TAIL) / (N I(IBIAS)) - 1| of each tail mirror, TAIL held 0.3 V under VDD, IBIAS fed "
-               "100 uA scaled by the unit's W/L against the design's 13 um / 0.3 um unit"),
+         about="|K I(TAIL) / (N I(IBIAS)) - 1| of each tail mirror of N output units over K reference units, "
+               "TAIL held 0.3 V under VDD, IBIAS fed 25 uA a reference unit scaled by the unit's W/L against "
+               "the design's 9.75 um / 0.3 um unit"),
 ]
 
 
-def cell_name(ratio, finger_width, length):
-    check_size(ratio, finger_width, length)
-    return f"{NAME_PREFIX}r{ratio}_w{tech.nm(finger_width)}_l{tech.nm(length)}"
+def cell_name(ratio, finger_width, length, references=1):
+    check_size(ratio, finger_width, length, references)
+    count = f"_k{references}" if references > 1 else ""
+    return f"{NAME_PREFIX}r{ratio}{count}_w{tech.nm(finger_width)}_l{tech.nm(length)}"
 
 
 def parse_name(name):
     parts = name.split("_")
-    if len(parts) != 5 or not name.startswith(NAME_PREFIX):
-        raise ValueError(f"{name!r} is not a mirror name such as mirror_pmos_r30_w6500_l300")
-    fields = {}
-    for part, (letter, key) in zip(parts[2:], (("r", "ratio"), ("w", "finger_width"), ("l", "length"))):
+    if len(parts) not in (5, 6) or not name.startswith(NAME_PREFIX):
+        raise ValueError(f"{name!r} is not a mirror name such as mirror_pmos_r30_w6500_l300 or "
+                         "mirror_pmos_r60_k4_w4875_l300")
+    fields = (("r", "ratio"), ("k", "references"), ("w", "finger_width"), ("l", "length"))
+    if len(parts) == 5:
+        fields = tuple(f for f in fields if f[0] != "k")
+    values = {"references": 1}
+    for part, (letter, key) in zip(parts[2:], fields):
         if part[:1] != letter or not part[1:].isdigit():
             raise ValueError(f"{name!r}: expected {letter}<integer>, found {part!r}")
-        fields[key] = int(part[1:])
-    size = dict(ratio=fields["ratio"], finger_width=fields["finger_width"] / 1000, length=fields["length"] / 1000)
+        values[key] = int(part[1:])
+    if len(parts) == 6 and values["references"] == 1:
+        raise ValueError(f"{name!r}: one reference unit is written without _k1")
+    size = dict(ratio=values["ratio"], references=values["references"], finger_width=values["finger_width"] / 1000,
+                length=values["length"] / 1000)
     check_size(**size)
     return size
 
 
-def check_size(ratio, finger_width, length):
-    if not isinstance(ratio, int) or not RATIOS[0] <= ratio <= RATIOS[1]:
-        raise ValueError(f"ratio {ratio!r} is outside {RATIOS[0]} to {RATIOS[1]}")
-    # one reference unit sits on the centre, so the output units only balance about it in pairs
-    if ratio % 2:
-        raise ValueError(f"ratio {ratio} is odd; a common-centroid row needs the output units in pairs")
+def check_size(ratio, finger_width, length, references=1):
+    if not isinstance(references, int) or not REFERENCES[0] <= references <= REFERENCES[1]:
+        raise ValueError(f"{references!r} reference units are outside {REFERENCES[0]} to {REFERENCES[1]}")
+    if references == 1:
+        if not isinstance(ratio, int) or not RATIOS[0] <= ratio <= RATIOS[1]:
+            raise ValueError(f"ratio {ratio!r} is outside {RATIOS[0]} to {RATIOS[1]}")
+        # one reference unit sits on the centre, so the output units only balance about it in pairs; the dummy
+        # units that unit_row gives an odd K with an odd ratio are kept from K = 1, whose names draw as they did
+        if ratio % 2:
+            raise ValueError(f"ratio {ratio} is odd; a common-centroid row needs the output units in pairs")
+    else:
+        if not isinstance(ratio, int) or ratio % references:
+            raise ValueError(f"{ratio!r} output units do not divide among {references} reference units; "
+                             "N must be a multiple of K")
+        if not RATIOS[0] <= ratio // references <= RATIOS[1]:
+            raise ValueError(f"{ratio} output units over {references} reference units is a ratio of "
+                             f"{ratio // references}, outside {RATIOS[0]} to {RATIOS[1]}")
     check_finger(finger_width, length)
 
 
-def unit_row(ratio):
-    """Units left to right: R the reference, T the output units split evenly about it."""
-    half = "T" * (ratio // 2)
-    return half + "R" + half
+def unit_row(ratio, references=1):
+    """Units left to right: R the references, T the outputs, D dummy units, with R and T on one centroid.
+
+    The references sit at the middles of K equal stretches of the row, mirrored about its centre. Where K and
+    the ratio are both odd, both groups would need the centre unit, so the row takes two dummy units in its
+    right half, placed so that the outputs' centroid still falls on the centre reference.
+    """
+    per_reference = ratio // references
+    if references % 2 and per_reference % 2:
+        centre = (ratio + references) // 2
+        row = ["T"] * (ratio + references + 2)
+        for step in range(-(references // 2), references // 2 + 1):
+            row[centre + step * (per_reference + 1)] = "R"
+
+        # the right half is one unit longer, so the two dummies' offsets add up to centre + 1
+        near, far = (centre + 1) // 2, centre + 1 - (centre + 1) // 2
+        while near == far or "R" in (row[centre + near], row[centre + far]):
+            near, far = near - 1, far + 1
+        row[centre + near] = row[centre + far] = "D"
+        return "".join(row)
+
+    slots = ratio + references
+    row = ["T"] * slots
+    for index in range(references):
+        twice = 2 * index * (per_reference + 1) + per_reference
+        # a middle that falls between two units rounds towards the row's centre, on both sides alike
+        if twice % 2:
+            twice += 1 if twice < slots - 1 else -1
+        row[twice // 2] = "R"
+    return "".join(row)
 
 
-def draw(layout, ratio, finger_width, length, name=None):
-    """A 1:ratio pmos mirror from VDD: diode-connected reference on IBIAS, outputs on TAIL."""
-    check_size(ratio, finger_width, length)
-    name = name or cell_name(ratio, finger_width, length)
+def draw(layout, ratio, finger_width, length, references=1, name=None):
+    """A K:N pmos mirror from VDD: diode-connected references on IBIAS, outputs on TAIL."""
+    check_size(ratio, finger_width, length, references)
+    name = name or cell_name(ratio, finger_width, length, references)
     cell = layout.create_cell(name)
     drawer = Drawer(layout, cell)
     record = Record(cell=name, ports=list(PORTS))
@@ -107,17 +157,18 @@ def draw(layout, ratio, finger_width, length, name=None):
     tracks = {"TAIL": tail_track, "VDD": vdd_track}
     row_y = (active.top + active.bottom) // 2
 
-    pattern = unit_row(ratio)
+    pattern = unit_row(ratio, references)
     first_strip = half
     left_outer = first_strip - half
     right_outer = first_strip + len(pattern) * pitch + half
 
     # devices
+    nets = {"R": "IBIAS", "T": "TAIL", "D": "VDD"}
     for i, letter in enumerate(pattern):
         x = first_strip + i * pitch
         drawer.place(unit, x - centres[0], 0)
         record.devices.append(Device(name="M" + letter, model=MODEL, x_nm=x + half, y_nm=row_y,
-                                     fingers=FINGERS, net="IBIAS" if letter == "R" else "TAIL"))
+                                     fingers=FINGERS, net=nets[letter], dummy=letter == "D"))
     dummy_strips = layer_boxes(layout, dummy, "Metal1")
     d_left = min(s[0] for s in dummy_strips)
     d_right = max(s[2] for s in dummy_strips)
@@ -137,7 +188,7 @@ def draw(layout, ratio, finger_width, length, name=None):
         elif pattern[inner // 2] == "R":
             continue
         else:
-            net = "TAIL"
+            net = nets[pattern[inner // 2]]
         drawer.box("Metal1", x - landing_half, tracks[net], x + landing_half, active.bottom + 20)
         drawer.box("Metal1", x - strip_half, active.bottom, x + strip_half, active.bottom + 20)
         drawer.via("Metal1", x, tracks[net] + POWER_BUS_NM // 2)
@@ -147,10 +198,13 @@ def draw(layout, ratio, finger_width, length, name=None):
         x = first_strip + i * pitch + half
         drawer.box("GatPoly", x - half + poly_left, strap_bottom, x - half + poly_right, strap_top)
         drawer.box("Cont", x - cont // 2, cont_bottom, x + cont // 2, cont_top)
-        drawer.box("Metal1", x - landing_half, pad_bottom, x + landing_half, gate_track + GATE_BUS_NM)
-        drawer.via("Metal1", x, gate_track + GATE_BUS_NM // 2)
-        if letter == "R":
-            # the reference's drain runs straight up over its gate strap into the pad
+        if letter == "D":
+            drawer.box("Metal1", x - landing_half, pad_bottom, x + landing_half, pad_top)
+        else:
+            drawer.box("Metal1", x - landing_half, pad_bottom, x + landing_half, gate_track + GATE_BUS_NM)
+            drawer.via("Metal1", x, gate_track + GATE_BUS_NM // 2)
+        if letter in "RD":
+            # the drain runs straight up over its gate strap into the pad, a diode on IBIAS or on VDD
             drawer.box("Metal1", x - strip_half, active.bottom, x + strip_half, pad_bottom)
 
     # dummy gates tied to their outer strips, so every dummy terminal is on VDD
@@ -209,18 +263,25 @@ def schematic(name):
     width = _um(FINGERS * size["finger_width"])
     finger = _um(size["finger_width"])
     length = _um(size["length"])
-    lines = [f".subckt {name} {' '.join(PORTS)}",
-             f"XMR IBIAS IBIAS VDD VDD {MODEL} w={width} l={length} ng={FINGERS}"]
-    lines += [f"XMT{i} TAIL IBIAS VDD VDD {MODEL} w={width} l={length} ng={FINGERS}"
-              for i in range(1, size["ratio"] + 1)]
+    unit = f"{MODEL} w={width} l={length} ng={FINGERS}"
+    references = size["references"]
+    lines = [f".subckt {name} {' '.join(PORTS)}"]
+    if references == 1:
+        lines.append(f"XMR IBIAS IBIAS VDD VDD {unit}")
+    else:
+        lines += [f"XMR{i} IBIAS IBIAS VDD VDD {unit}" for i in range(1, references + 1)]
+    lines += [f"XMT{i} TAIL IBIAS VDD VDD {unit}" for i in range(1, size["ratio"] + 1)]
     lines += [f"XMD{i} VDD VDD VDD VDD {MODEL} w={finger} l={length} ng=1" for i in (1, 2)]
+    dummies = unit_row(size["ratio"], references).count("D")
+    lines += [f"XMD{i} VDD VDD VDD VDD {unit}" for i in range(3, 3 + dummies)]
     return "\n".join(lines + [".ends", ""])
 
 
-def reference_current_ua(finger_width, length, **_):
-    """The design's 100 uA scaled by the unit's W/L, so every size runs at the design's overdrive."""
+def reference_current_ua(finger_width, length, references=1, **_):
+    """The design's 100 uA over its reference units, scaled by the unit's W/L and the cell's reference units, so
+    every size runs at the design's overdrive."""
     design = DESIGN["finger_width"] / DESIGN["length"]
-    return REFERENCE_UA * (finger_width / length) / design
+    return REFERENCE_UA / DESIGN["references"] * references * (finger_width / length) / design
 
 
 def bench(cells):
@@ -243,10 +304,11 @@ def bench(cells):
     lines += ["", ".control", "set noaskquit", "op"]
     for i, (name, size) in enumerate(zip(names, sizes), 1):
         reference = reference_current_ua(**size) * 1e-6
+        gain = size["ratio"] if size["references"] == 1 else f"{size['ratio']} / {size['references']}"
         lines += [
             f"echo \"cell {i} = {name}\"",
             f"let itail = i(vtail{i})",
-            f"let error = 100 * (itail / ({size['ratio']} * {reference:.6g}) - 1)",
+            f"let error = 100 * (itail / ({gain} * {reference:.6g}) - 1)",
             "let error_abs = abs(error)",
             "let itail_ua = itail * 1e6",
             f"let vgs = v(vdd{i}) - v(ibias{i})",

@@ -41,6 +41,8 @@ SWEEP = [
     "ringed_n_mirror_pmos_r32_w6500_l300",
     "ringed_n_mirror_pmos_r8_w10000_l2000",
     "ringed_n_gleft3000_mirror_pmos_r16_w2000_l130",
+    "ringed_n_mirror_pmos_r60_k4_w4875_l300",
+    "ringed_n_mirror_pmos_r16_k2_w2000_l130",
 ]
 
 ROWS = []

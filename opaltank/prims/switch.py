@@ -4,40 +4,49 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import pcells, tech
+from .. import pcells, route, tech
 from . import mim
 from .common import Device, Drawer, Record, check_finger, deck_header, layer_boxes, tap_ring
 
 NAME_PREFIX = "swcell_"
 DESIGN = Path(__file__).resolve().parents[2] / "design" / "vco.toml"
-PORTS = ["OUTP", "OUTN", "B", "VDD", "VSS"]
+PORTS = ["OUTP", "OUTN", "B", "NB", "VSS"]
 FREQUENCY_HZ = 5e9
 SMALL_SIDE_NM = mim.SMALL_SIDE_NM
 
-BUS_WIDTH_NM = 400
-BUS_SPACE_NM = 500
-B_WIRE_NM = 200
-# B runs between the inner strips of the halves: kept this far from them, it adds less to X and Y
-B_SPACE_NM = 500
-BUS_FROM_ACTIVE_NM = 300
-RISER_NM = 400
 PTAP_WIDTH_NM = 780
-NTAP_SIDE_NM = 1000
 RING_CLEARANCE_NM = 600
-# pmos to ntap: pSD reaches 0.18 um past the pmos, and the ntap's n+ keeps as much again
-NTAP_GAP_NM = 500
-# nmos to pmos: NWell encloses the pmos by 0.31 um and keeps 0.31 um from the nmos
-WELL_GAP_NM = 800
-STACK_FROM_RING_NM = 800
+# Metal1 beyond each switch node's strips, on the side away from the other node
+BAR_NM = 440
 # Via4 keeps 0.81 um from the MIM, as the kit's Magic rules ask
 VIA_FROM_MIM_NM = 810
+# each MIM keeps this far from the axis: nearer, the two Metal5 plates, 0.6 um wider than their MIMs, couple
+# OUTP to OUTN directly across it
+AXIS_TO_MIM_NM = 2400
+# straight rhigh segments stand as far apart as the legs of the kit's bent PCell, so their implants and
+# SalBlock merge; segments of unequal length keep SalBlock's 0.42 um space (Sal.b) instead
+LEG_SPACE_NM = 180
+CHAIN_SPACE_NM = 420
+# a divider segment is as long as the switch's column allows, and may reach this where the column is shorter
+SEGMENT_MAX_NM = 10500
+# the kit's shortest rhigh
+RHIGH_MIN_LENGTH_NM = 960
+NB_WIRE_NM = 300
+# the pull-downs' active keeps this from the divider's implants and SalBlock where the divider reaches above
+# the column
+DIVIDER_CLEARANCE_NM = 300
+# the node stacks' pads on Metal2 to Metal4 and the gate pad are drawn this tall to meet the metals' least areas
+STACK_PAD_NM = 500
+GATE_PAD_NM = 360
 
 NAME = re.compile(r"^swcell_s(\d+)_w(\d+)_f(\d+)_l(\d+)$")
+BIAS_KEYS = {"width": "bias_width", "top": "bias_top_length", "bottom": "bias_bottom_length"}
+PULLDOWN_KEYS = {"width": "pulldown_width", "length": "pulldown_length"}
 
 SWEEP = [
     "swcell_s1145_w1200_f8_l130",
     "swcell_s5100_w10000_f4_l130",
-    "swcell_s5200_w10500_f4_l130",
+    "swcell_s5300_w12000_f4_l130",
     "swcell_s5100_w15000_f6_l130",
     "swcell_s5100_w20000_f2_l130",
     "swcell_s10000_w40000_f8_l130",
@@ -62,7 +71,7 @@ def parse_name(name):
 def check_size(side, width, fingers, length):
     mim.check_side(side)
     if not isinstance(fingers, int) or fingers < 2 or fingers % 2 or fingers > 64:
-        raise ValueError(f"fingers must be even, 2 to 64 (half on each side of the axis), not {fingers!r}")
+        raise ValueError(f"fingers must be even, 2 to 64, not {fingers!r}")
     w, l = tech.nm(width), tech.nm(length)
     if abs(width * 1000 - w) > 1e-6 or abs(length * 1000 - l) > 1e-6 or w % tech.GRID_NM or l % tech.GRID_NM:
         raise ValueError("width and length must lie on the 5 nm grid")
@@ -71,19 +80,48 @@ def check_size(side, width, fingers, length):
     check_finger(tech.um(w // fingers), length)
 
 
-def bias_sizes(path=DESIGN):
-    """Pull-up and pull-down sizes of the switch nodes, from the design's [bank]."""
+def _sizes(path, keys):
     bank = tomllib.loads(Path(path).read_text()).get("bank", {})
     sizes = {}
-    for role in ("pullup", "pulldown"):
-        pair = []
-        for key in (f"{role}_width", f"{role}_length"):
-            value = bank.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-                raise ValueError(f"{path}: [bank] {key} = {value!r} is not a positive size in um")
-            pair.append(float(value))
-        sizes[role] = tuple(pair)
+    for role, key in keys.items():
+        value = bank.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise ValueError(f"{path}: [bank] {key} = {value!r} is not a positive size in um")
+        if abs(value * 1000 - tech.nm(value)) > 1e-6 or tech.nm(value) % tech.GRID_NM:
+            raise ValueError(f"{path}: [bank] {key} = {value!r} is off the 5 nm grid")
+        sizes[role] = float(value)
     return sizes
+
+
+def bias_sizes(path=DESIGN):
+    """Width and the top and bottom lengths in um of the rhigh divider on each switch node, from the design's
+    [bank]."""
+    sizes = _sizes(path, BIAS_KEYS)
+    if sizes["width"] < 0.5:
+        raise ValueError(f"{path}: [bank] bias_width = {sizes['width']} is under rhigh's 0.5 um")
+    return sizes
+
+
+def pulldown_sizes(path=DESIGN):
+    """Width and length in um of the one-finger nmos from each switch node to VSS, from the design's [bank]."""
+    sizes = _sizes(path, PULLDOWN_KEYS)
+    check_finger(sizes["width"], sizes["length"])
+    return sizes
+
+
+def fold(length_nm, longest_nm, even=False):
+    """Number and length in nm of equal straight segments on the grid that make up one resistor, each at most
+    longest_nm where the grid allows; an even count puts both ends on the same side."""
+    count = max(1, -(-length_nm // longest_nm))
+    while count <= 64:
+        if (not even or count % 2 == 0) and length_nm % (count * tech.GRID_NM) == 0:
+            segment = length_nm // count
+            if segment < RHIGH_MIN_LENGTH_NM:
+                break
+            return count, segment
+        count += 1
+    raise ValueError(f"{tech.um(length_nm)} um of rhigh does not fold into equal segments on the grid, each at "
+                     f"least {tech.um(RHIGH_MIN_LENGTH_NM)} um long")
 
 
 class Mirrored:
@@ -95,6 +133,15 @@ class Mirrored:
     def box(self, layer, x0, y0, x1, y1):
         self.drawer.box(layer, x0, y0, x1, y1)
         self.drawer.box(layer, -x1, y0, -x0, y1)
+
+    def via(self, lower, x, y):
+        self.drawer.via(lower, x, y)
+        self.drawer.via(lower, -x, y)
+
+    def place(self, child, x, y, trans=None):
+        placed = db.Trans(x, y) * (trans or db.Trans())
+        for image in (placed, db.Trans(db.Trans.M90, 0, 0) * placed):
+            self.drawer.cell.insert(db.CellInstArray(child.cell_index(), image))
 
 
 def contact_pad(draw, x, y):
@@ -108,214 +155,205 @@ def contact_pad(draw, x, y):
     draw.box("Metal1", x - half - metal, y - half - metal, x + half + metal, y + half + metal)
 
 
-def strip_pad(draw, x, y):
-    """Metal1 under a Via1 on a strip, only 10 nm wider than the cut on the sides."""
-    rule = tech.via_rules("Metal1")
-    side = rule["size"] // 2 + tech.rule_nm("V1_c")
-    end = rule["size"] // 2 + rule["lower"]
-    draw.box("Metal1", x - side, y - end, x + side, y + end)
-
-
 def via_cut(draw, x, y):
     half = tech.via_rules("Metal1")["size"] // 2
     draw.box("Via1", x - half, y - half, x + half, y + half)
 
 
 def draw(layout, side=5.1, width=10.0, fingers=4, length=0.13, name=None):
-    """Bank cell: MIM on OUTP, nmos switch between the plates X and Y, MIM on OUTN, pull-ups and pull-downs on X and Y.
+    """Bank cell: MIM on OUTP, nmos switch between the plates X and Y, MIM on OUTN, and on X and on Y an rhigh
+    divider from NB to VSS and an nmos pull-down to VSS gated by B.
 
-    The cell is a mirror image of itself about x = 0, X's side on the left and Y's on the right.
+    The switch's gate runs up the axis x = 0 with X's diffusions on its left and Y's on its right, one finger
+    above the other, so that the cell is its own mirror image with X and Y exchanged and no wire of one node
+    crosses the other's. The pull-downs sit above the column on either side of the gate contact.
     """
     check_size(side, width, fingers, length)
     name = name or cell_name(side, width, fingers, length)
     bias = bias_sizes()
+    pulldown = pulldown_sizes()
     cell = layout.create_cell(name)
     draw = Drawer(layout, cell)
     both = Mirrored(draw)
     record = Record(cell=name, ports=list(PORTS))
 
-    half_fingers = fingers // 2
-    switch = pcells.device(layout, "nmos", w=width / 2, l=length, ng=half_fingers)
-    pulldown = pcells.device(layout, "nmos", w=bias["pulldown"][0], l=bias["pulldown"][1], ng=1)
-    pullup = pcells.device(layout, "pmos", w=bias["pullup"][0], l=bias["pullup"][1], ng=1)
-    ntap = pcells.device(layout, "ntap1", w=tech.um(NTAP_SIDE_NM), l=tech.um(NTAP_SIDE_NM))
-
     m1_space = tech.rule_nm("M1_b")
-    via = tech.via_rules("Metal1")
-    landing_half = via["size"] // 2 + tech.rule_nm("V1_c")
+    m2_space = tech.metal_rules("Metal2")["space"]
+    via_half = tech.via_rules("Metal1")["size"] // 2
+    pad_half = via_half + tech.via_rules("Metal1")["lower"]
 
-    # switch halves: the left one's strips run X Y X ..., the right one is its mirror with X and Y swapped
-    strips = layer_boxes(layout, switch, "Metal1")
-    centres = sorted({(s[0] + s[2]) // 2 for s in strips})
-    polys = layer_boxes(layout, switch, "GatPoly")
-    active = switch.bbox_per_layer(draw.index("Activ"))
-    if len(centres) != half_fingers + 1 or len(polys) != half_fingers:
-        raise RuntimeError(f"unexpected nmos PCell: {len(centres)} contact columns, {len(polys)} fingers")
-    strip_half = (strips[0][2] - strips[0][0]) // 2
-    inner_edge = active.right - centres[-1]
-    gap_half = tech.snap_up(max(tech.rule_nm("Act_b") / 2,
-                                B_WIRE_NM // 2 + max(m1_space, B_SPACE_NM) + landing_half - inner_edge))
-    origin = -gap_half - active.right
-    draw.place(switch, origin, 0)
-    draw.place(switch, -origin, 0, mirror=True)
-    middle = (active.top + active.bottom) // 2
-    left_net = ["X" if j % 2 == 0 else "Y" for j in range(half_fingers + 1)]
-    record.devices.append(Device(name="MS", model="sg13_lv_nmos", x_nm=origin + active.center().x, y_nm=middle,
-                                 fingers=half_fingers, net="X"))
-    record.devices.append(Device(name="MS", model="sg13_lv_nmos", x_nm=-origin - active.center().x, y_nm=middle,
-                                 fingers=half_fingers, net="Y"))
+    # switch fingers stacked up the axis, each one PCell finger with its gate centred on x = 0
+    finger = pcells.device(layout, "nmos", w=tech.um(tech.nm(width) // fingers), l=length, ng=1)
+    active = finger.bbox_per_layer(draw.index("Activ"))
+    polys = layer_boxes(layout, finger, "GatPoly")
+    strips = sorted(layer_boxes(layout, finger, "Metal1"))
+    if len(polys) != 1 or len(strips) != 2:
+        raise RuntimeError(f"unexpected nmos PCell: {len(polys)} gates, {len(strips)} contact columns")
+    gate = db.Box(*polys[0])
+    centre = gate.center().x
+    step = active.height() + tech.rule_nm("Act_b")
+    for index in range(fingers):
+        y = index * step - active.bottom
+        draw.place(finger, -centre, y)
+        record.devices.append(Device(name="MS", model="sg13_lv_nmos", x_nm=0, y_nm=y + active.center().y,
+                                     fingers=1, net="B"))
+    column = (fingers - 1) * step + active.height()
+    middle = tech.snap(column / 2)
 
-    # buses under the switch, Y's above X's
-    y_top = active.bottom - BUS_FROM_ACTIVE_NM
-    bus = {"Y": (y_top - BUS_WIDTH_NM, y_top)}
-    bus["X"] = (bus["Y"][0] - BUS_SPACE_NM - BUS_WIDTH_NM, bus["Y"][0] - BUS_SPACE_NM)
-    bus_bottom = bus["X"][0]
+    # each node's strips joined by a bar on their outer side; the left one is X
+    strip_inner = strips[0][2] - centre
+    bar_outer = strips[0][0] - centre - BAR_NM
+    stack_x = (bar_outer + strip_inner) // 2
 
-    def centre_of(net):
-        return (bus[net][0] + bus[net][1]) // 2
+    # divider segments, innermost first: the top resistor from NB, then the bottom one to VSS
+    resistor_width = tech.nm(bias["width"])
+    longest = max(column, SEGMENT_MAX_NM)
+    top_count, top_length = fold(tech.nm(bias["top"]), longest, even=True)
+    bottom_count, bottom_length = fold(tech.nm(bias["bottom"]), longest)
+    segments = {}
+    for length_nm in {top_length, bottom_length}:
+        segments[length_nm] = pcells.device(layout, "rhigh", w=bias["width"], l=tech.um(length_nm))
+    probe = segments[top_length]
+    heads = sorted(layer_boxes(layout, probe, "Metal1"), key=lambda b: b[1])
+    if len(heads) != 2:
+        raise RuntimeError(f"unexpected rhigh PCell: {len(heads)} metal1 ends")
+    low_head = heads[0]
+    body = probe.bbox()
+    inset = low_head[0]
+    high_head_offset = heads[1][1] - top_length
 
-    # strips run down at their own width, as neighbours on the other net are closest there; every strip gets a
-    # landing at both buses, so that the metal stays a mirror image while the cuts follow the nets
-    for j, centre in enumerate(centres):
-        x = origin + centre
-        both.box("Metal1", x - strip_half, bus_bottom, x + strip_half, active.bottom + 20)
-        for net in bus:
-            strip_pad(draw, x, centre_of(net))
-            strip_pad(draw, -x, centre_of(net))
-        net = left_net[j]
-        other = "Y" if net == "X" else "X"
-        via_cut(draw, x, centre_of(net))
-        via_cut(draw, -x, centre_of(other))
+    lengths = [top_length] * top_count + [bottom_length] * bottom_count
+    pitch = resistor_width + LEG_SPACE_NM
+    body_y = tech.snap((column - max(lengths)) / 2)
+    right = -tech.snap_up(-bar_outer + m1_space + inset)
+    placed = []
+    for index, length_nm in enumerate(lengths):
+        if index:
+            same = length_nm == lengths[index - 1]
+            right -= pitch if same else body.width() + CHAIN_SPACE_NM
+        x = right - resistor_width
+        both.place(segments[length_nm], x, body_y)
+        low = db.Box(x + low_head[0], body_y + low_head[1], x + low_head[2], body_y + low_head[3])
+        high = db.Box(x + heads[1][0], body_y + length_nm + high_head_offset, x + heads[1][2],
+                      body_y + length_nm + high_head_offset + heads[1][3] - heads[1][1])
+        placed.append((low, high))
+    for prefix, first, count in (("RT", 0, top_count), ("RB", top_count, bottom_count)):
+        xs = [(low.left + low.right) // 2 for low, _ in placed[first:first + count]]
+        x = sum(xs) // len(xs)
+        y = body_y + lengths[first] // 2
+        record.devices.append(Device(name=f"{prefix}X", model="rhigh", x_nm=x, y_nm=y, fingers=count, net="X"))
+        record.devices.append(Device(name=f"{prefix}Y", model="rhigh", x_nm=-x, y_nm=y, fingers=count, net="Y"))
 
-    # gate strap across both halves, one contact on the axis
-    poly_top = max(p[3] for p in polys)
-    poly_left = min(p[0] for p in polys)
-    strap_bottom = max(poly_top - 60, active.top + tech.rule_nm("Gat_d"))
+    # serpentine: the first segment enters at its bottom and each joins the next at the end it leaves by, so
+    # with the top resistor's even count the node between the resistors is at the bottom
+    ends = []
+    bottom = True
+    for low, high in placed:
+        ends.append((low, high) if bottom else (high, low))
+        bottom = not bottom
+    for (_, leaving), (entering, _) in zip(ends, ends[1:]):
+        both.box("Metal1", min(leaving.left, entering.left), min(leaving.bottom, entering.bottom),
+                 max(leaving.right, entering.right), max(leaving.top, entering.top))
+    node = ends[top_count - 1][1]
+
+    # X from the bar's foot along Metal2 to the divider's node
+    link_y = node.center().y
+    link_x = (node.right + ends[top_count][0].left) // 2
+    for x in (stack_x, link_x):
+        for sign in (1, -1):
+            via_cut(draw, sign * x, link_y)
+    both.box("Metal2", link_x - pad_half, link_y - pad_half, stack_x + pad_half, link_y + pad_half)
+    bar_bottom = min(0, link_y - pad_half)
+    both.box("Metal1", bar_outer, bar_bottom, strip_inner, column)
+
+    # pull-downs turned a quarter so that their gates line up with the gate contact on the axis, drain row
+    # below and source row above, clear of the column and of the divider
+    down = pcells.device(layout, "nmos", w=pulldown["width"], l=pulldown["length"], ng=1)
+    turn = db.Trans(db.Trans.R90, 0, 0)
+    down_active = down.bbox_per_layer(draw.index("Activ")).transformed(turn)
+    down_polys = layer_boxes(layout, down, "GatPoly")
+    down_rows = sorted((db.Box(*b).transformed(turn) for b in layer_boxes(layout, down, "Metal1")),
+                       key=lambda b: b.bottom)
+    if len(down_polys) != 1 or len(down_rows) != 2:
+        raise RuntimeError(f"unexpected nmos PCell: {len(down_polys)} gates, {len(down_rows)} contact columns")
+    down_gate = db.Box(*down_polys[0]).transformed(turn)
+
+    # gate column and its contact on the axis above the fingers, on the pull-downs' gate line
     cont = tech.rule_nm("Cnt_a")
-    cont_bottom = max(strap_bottom + tech.rule_nm("Cnt_d"), active.top + tech.rule_nm("Cnt_e"),
-                      active.top + m1_space + tech.rule_nm("M1_c1"))
-    gate_y = cont_bottom + cont // 2
-    reach = -(origin + poly_left)
-    draw.box("GatPoly", -reach, strap_bottom, reach, cont_bottom + cont + tech.rule_nm("Cnt_d"))
+    gate_pad = cont // 2 + tech.rule_nm("M1_c1")
+    cont_bottom = max(column + tech.rule_nm("Cnt_e"), column + m1_space + tech.rule_nm("M1_c1"))
+    divider_top = body_y + max(segments[length_nm].bbox().top for length_nm in lengths)
+    down_bottom = max(column + tech.rule_nm("Act_b"), divider_top + DIVIDER_CLEARANCE_NM)
+    gate_y = max(cont_bottom + cont // 2, down_bottom - down_active.bottom + down_gate.center().y)
+    draw.box("GatPoly", gate.left - centre, gate.bottom - active.bottom, gate.right - centre, gate_y)
     contact_pad(draw, 0, gate_y)
-    gate_pad_top = gate_y + cont // 2 + tech.rule_nm("M1_c1")
+    draw.box("Metal1", -gate_pad, gate_y - gate_pad, gate_pad, gate_y - gate_pad + GATE_PAD_NM)
 
-    # bias row under the buses: pull-down outside, pull-up inside, ntap on the axis
-    b_bus_top = bus_bottom - m1_space
-    b_bus_bottom = b_bus_top - B_WIRE_NM
-    bias_gate_y = b_bus_bottom
-    pad_half = cont // 2 + tech.rule_nm("M1_c1")
-    down_active = pulldown.bbox_per_layer(draw.index("Activ"))
-    up_active = pullup.bbox_per_layer(draw.index("Activ"))
-    down_strips = sorted(layer_boxes(layout, pulldown, "Metal1"))
-    up_strips = sorted(layer_boxes(layout, pullup, "Metal1"))
-    strip_top = max(s[3] for s in down_strips + up_strips)
-    row_y = -tech.snap_up(-min(bias_gate_y - pad_half - m1_space - strip_top,
-                               bias_gate_y - cont // 2 - tech.rule_nm("Cnt_e") - max(down_active.top, up_active.top)))
-    row_middle = row_y + (up_active.top + up_active.bottom) // 2
+    # clear of the gate pad as the bank widens it for its Via1
+    down_x = -max(gate_pad, pad_half) - m1_space - max(down_active.right, max(row.right for row in down_rows))
+    down_y = gate_y - down_gate.center().y
+    both.place(down, down_x, down_y, turn)
+    drain, source = (row.moved(down_x, down_y) for row in down_rows)
+    both.box("GatPoly", down_x + down_gate.right, down_y + down_gate.bottom, 0, down_y + down_gate.top)
+    both.box("Metal1", max(bar_outer, drain.left), column - 10, drain.right, drain.top)
+    y = down_y + down_active.center().y
+    record.devices.append(Device(name="MDX", model="sg13_lv_nmos", x_nm=down_x + down_active.center().x, y_nm=y,
+                                 fingers=1, net="X"))
+    record.devices.append(Device(name="MDY", model="sg13_lv_nmos", x_nm=-down_x - down_active.center().x, y_nm=y,
+                                 fingers=1, net="Y"))
 
-    ntap_half = NTAP_SIDE_NM // 2
-    ntap_metal = layer_boxes(layout, ntap, "Metal1")[0]
-    ntap_y = min(row_middle - ntap_half, b_bus_bottom - m1_space - ntap_metal[3])
-    draw.place(ntap, -ntap_half, ntap_y)
-    up_x = -ntap_half - NTAP_GAP_NM - up_active.right
-    down_x = up_x + up_active.left - WELL_GAP_NM - down_active.right
-    for x, device in ((up_x, pullup), (down_x, pulldown)):
-        draw.place(device, x, row_y)
-        draw.place(device, -x, row_y, mirror=True)
-    record.devices += [
-        Device(name="MUX", model="sg13_lv_pmos", x_nm=up_x + up_active.center().x, y_nm=row_middle, fingers=1, net="X"),
-        Device(name="MUY", model="sg13_lv_pmos", x_nm=-up_x - up_active.center().x, y_nm=row_middle, fingers=1,
-               net="Y"),
-        Device(name="MDX", model="sg13_lv_nmos", x_nm=down_x + down_active.center().x, y_nm=row_middle, fingers=1,
-               net="X"),
-        Device(name="MDY", model="sg13_lv_nmos", x_nm=-down_x - down_active.center().x, y_nm=row_middle, fingers=1,
-               net="Y"),
-    ]
+    # NB across the axis below everything, from the innermost segment's foot, a whole number of Metal2 tracks
+    # under the gate contact so that the bank taps both on its track grid; the bank's Metal2 landing on it keeps
+    # Metal2's space from X's
+    entry = ends[0][0]
+    highest = min(min(bar_bottom, entry.bottom) - m1_space, link_y - pad_half - m2_space - pad_half + NB_WIRE_NM // 2)
+    track = route.pitch("Metal2")
+    nb_y = gate_y - track * -(-(gate_y - highest + NB_WIRE_NM // 2) // track)
+    nb_top, nb_bottom = nb_y + NB_WIRE_NM // 2, nb_y - NB_WIRE_NM // 2
+    both.box("Metal1", entry.left, nb_bottom, entry.right, entry.top)
+    draw.box("Metal1", entry.left, nb_bottom, -entry.left, nb_top)
 
-    # bias gates up to the B bus
-    for x, device in ((up_x, pullup), (down_x, pulldown)):
-        poly = layer_boxes(layout, device, "GatPoly")[0]
-        centre = x + (poly[0] + poly[2]) // 2
-        poly_half = cont // 2 + tech.rule_nm("Cnt_d")
-        both.box("GatPoly", centre - poly_half, row_y + poly[3] - 10, centre + poly_half, bias_gate_y)
-        contact_pad(draw, centre, bias_gate_y)
-        contact_pad(draw, -centre, bias_gate_y)
-    down_poly = layer_boxes(layout, pulldown, "GatPoly")[0]
-    b_reach = -(down_x + (down_poly[0] + down_poly[2]) // 2) + pad_half
-    draw.box("Metal1", -b_reach, b_bus_bottom, b_reach, b_bus_top)
-    draw.box("Metal1", -B_WIRE_NM // 2, b_bus_bottom, B_WIRE_NM // 2, gate_pad_top)
+    # node stacks up to Metal5 on the bars
+    for lower in ("Metal1", "Metal2", "Metal3", "Metal4"):
+        both.via(lower, stack_x, middle)
+    for layer in ("Metal2", "Metal3", "Metal4"):
+        both.box(layer, stack_x - pad_half, middle - STACK_PAD_NM // 2, stack_x + pad_half, middle + STACK_PAD_NM // 2)
 
-    # drains of the pull-up and pull-down joined, and up to the buses on Metal3
-    down_drain = down_x + down_strips[-1][0], down_x + down_strips[-1][2]
-    up_drain = up_x + up_strips[0][0], up_x + up_strips[0][2]
-    strip_low = row_y + min(s[1] for s in up_strips)
-    strip_high = row_y + min(s[3] for s in up_strips)
-    both.box("Metal1", down_drain[0], strip_low, up_drain[1], strip_high)
-    riser_x = tech.snap((down_drain[1] + up_drain[0]) / 2)
-    riser_y = (strip_low + strip_high) // 2
-    riser_half = RISER_NM // 2
-    for sign in (1, -1):
-        draw.via("Metal1", sign * riser_x, riser_y)
-        draw.via("Metal2", sign * riser_x, riser_y)
-    both.box("Metal2", riser_x - riser_half, riser_y - riser_half, riser_x + riser_half, riser_y + riser_half)
-    both.box("Metal3", riser_x - riser_half, riser_y - riser_half, riser_x + riser_half, bus["Y"][1])
-    draw.via("Metal2", riser_x, centre_of("X"))
-    draw.via("Metal2", -riser_x, centre_of("Y"))
-
-    # pull-up sources to the ntap, pull-down sources left for the ring
-    up_source = up_x + up_strips[-1][0]
-    both.box("Metal1", up_source, strip_low, -ntap_half + ntap_metal[0] + 10, strip_high)
-    down_source = down_x + down_strips[0][0], down_x + down_strips[0][2]
-
-    # one well over both pull-ups and the ntap
-    well = tech.rule_nm("NW_c")
-    ntap_well = layer_boxes(layout, ntap, "NWell")[0]
-    well_left = up_x + up_active.left - well
-    draw.box("NWell", well_left, min(row_y + up_active.bottom - well, ntap_y + ntap_well[1]), -well_left,
-             max(row_y + up_active.top + well, ntap_y + ntap_well[3]))
-
-    # p-tap ring round the devices, with the pull-down sources dropped onto it
+    # p-tap ring round the devices, the divider's far end dropped onto it
     content = cell.bbox()
-    inner = db.Box(tech.snap(content.left - RING_CLEARANCE_NM), tech.snap(content.bottom - RING_CLEARANCE_NM),
-                   -tech.snap(content.left - RING_CLEARANCE_NM), tech.snap(content.top + RING_CLEARANCE_NM))
-    outer, metal_outer, metal_hole = tap_ring(draw, inner, "ptap", PTAP_WIDTH_NM)
-    both.box("Metal1", down_source[0], metal_hole.bottom - 10, down_source[1], strip_high)
+    reach = max(-content.left, content.right) + RING_CLEARANCE_NM
+    inner = db.Box(-tech.snap_up(reach), -tech.snap_up(-content.bottom + RING_CLEARANCE_NM), tech.snap_up(reach),
+                   tech.snap_up(content.top + RING_CLEARANCE_NM))
+    _, metal_outer, metal_hole = tap_ring(draw, inner, "ptap", PTAP_WIDTH_NM)
+    far = ends[-1][1]
+    if far.bottom > body_y:
+        both.box("Metal1", far.left, far.bottom, far.right, metal_hole.top + 10)
+    else:
+        both.box("Metal1", far.left, metal_hole.bottom - 10, far.right, far.top)
+    both.box("Metal1", source.left, source.bottom, source.right, metal_hole.top + 10)
 
-    # buses as wide as the risers; each side's plate reached on Metal4 from its own riser
-    bus_reach = max(-riser_x, -(origin + centres[0])) + riser_half
-    for y0, y1 in bus.values():
-        draw.box("Metal2", -bus_reach, y0, bus_reach, y1)
-    stack_x = outer.right + STACK_FROM_RING_NM
-    for sign in (1, -1):
-        draw.via("Metal3", sign * riser_x, riser_y)
-        draw.via("Metal4", sign * stack_x, riser_y)
-    both.box("Metal4", -stack_x - riser_half, riser_y - riser_half, riser_x + riser_half, riser_y + riser_half)
-
-    # MIMs: OUTP's on the left over X, OUTN's on the right over Y
+    # MIMs over the dividers, OUTP's on the left over X, each plate reached on Metal5 from its stack
     s = tech.nm(side)
     unit, plate = mim.unit(layout, side)
-    mim_right = stack_x + riser_half + VIA_FROM_MIM_NM
-    mim_bottom = riser_y - riser_half
+    via4_half = tech.via_rules("Metal4")["size"] // 2
+    mim_right = max(-stack_x + via4_half + VIA_FROM_MIM_NM, AXIS_TO_MIM_NM)
+    mim_bottom = tech.snap(middle - s / 2)
     draw.place(unit, -mim_right - s, mim_bottom)
     draw.place(unit, mim_right + s, mim_bottom, mirror=True)
     both.box("TopMetal1", -mim_right - s + plate.left, mim_bottom + plate.bottom, -mim_right - s + plate.right,
              mim_bottom + plate.top)
-    tab = tech.rule_nm("Mim_c")
-    both.box("Metal5", -mim_right, riser_y - riser_half - tab, -stack_x + riser_half + tab, riser_y + riser_half + tab)
-    record.devices.append(Device(name="CP", model=mim.MODEL, x_nm=-mim_right - s // 2, y_nm=mim_bottom + s // 2,
+    both.box("Metal5", -mim_right - tech.rule_nm("Mim_c"), middle - pad_half, stack_x + pad_half, middle + pad_half)
+    record.devices.append(Device(name="CP", model=mim.MODEL, x_nm=-mim_right - s // 2, y_nm=middle,
                                  fingers=1, net="OUTP"))
-    record.devices.append(Device(name="CN", model=mim.MODEL, x_nm=mim_right + s // 2, y_nm=mim_bottom + s // 2,
+    record.devices.append(Device(name="CN", model=mim.MODEL, x_nm=mim_right + s // 2, y_nm=middle,
                                  fingers=1, net="OUTN"))
 
     # pins
     for sign, net in ((-1, "OUTP"), (1, "OUTN")):
         x0 = -mim_right - s + plate.left if sign < 0 else mim_right + s - plate.right
         draw.pin("TopMetal1", net, db.Box(x0, mim_bottom + plate.bottom, x0 + plate.width(), mim_bottom + plate.top))
-    draw.pin("Metal1", "B", db.Box(-B_WIRE_NM // 2, gate_pad_top - B_WIRE_NM, B_WIRE_NM // 2, gate_pad_top))
-    ntap_pin = db.Box(-ntap_half + ntap_metal[0], ntap_y + ntap_metal[1], -ntap_half + ntap_metal[2],
-                      ntap_y + ntap_metal[3])
-    draw.pin("Metal1", "VDD", ntap_pin)
+    draw.pin("Metal1", "B", db.Box(-gate_pad, gate_y - gate_pad, gate_pad, gate_y + gate_pad))
+    draw.pin("Metal1", "NB", db.Box(-NB_WIRE_NM // 2, nb_bottom, NB_WIRE_NM // 2, nb_top))
     ring = metal_hole.bottom - metal_outer.bottom
     draw.pin("Metal1", "VSS", db.Box(-ring // 2, metal_outer.bottom, ring // 2, metal_hole.bottom))
 
@@ -326,21 +364,23 @@ def draw(layout, side=5.1, width=10.0, fingers=4, length=0.13, name=None):
 def schematic(name):
     size = parse_name(name)
     bias = bias_sizes()
+    pulldown = pulldown_sizes()
     side = f"{size['side']:g}u"
-    up_w, up_l = (f"{v:g}u" for v in bias["pullup"])
-    down_w, down_l = (f"{v:g}u" for v in bias["pulldown"])
-    return "\n".join([
-        f".subckt {name} OUTP OUTN B VDD VSS",
+    width = f"{bias['width']:g}u"
+    top, bottom = (f"{bias[role]:g}u" for role in ("top", "bottom"))
+    lines = [
+        f".subckt {name} {' '.join(PORTS)}",
         f"XCP OUTP X cap_cmim w={side} l={side}",
         f"XCN OUTN Y cap_cmim w={side} l={side}",
         f"XMS X B Y VSS sg13_lv_nmos w={size['width']:g}u l={size['length']:g}u ng={size['fingers']}",
-        f"XMUX X B VDD VDD sg13_lv_pmos w={up_w} l={up_l} ng=1",
-        f"XMDX X B VSS VSS sg13_lv_nmos w={down_w} l={down_l} ng=1",
-        f"XMUY Y B VDD VDD sg13_lv_pmos w={up_w} l={up_l} ng=1",
-        f"XMDY Y B VSS VSS sg13_lv_nmos w={down_w} l={down_l} ng=1",
-        ".ends",
-        "",
-    ])
+    ]
+    for node in ("X", "Y"):
+        lines += [
+            f"XMD{node} {node} B VSS VSS sg13_lv_nmos w={pulldown['width']:g}u l={pulldown['length']:g}u ng=1",
+            f"XRT{node} NB {node} VSS rhigh w={width} l={top} b=0",
+            f"XRB{node} {node} VSS VSS rhigh w={width} l={bottom} b=0",
+        ]
+    return "\n".join(lines + [".ends", ""])
 
 
 def bench(cells):
@@ -358,10 +398,12 @@ def bench(cells):
         "",
         "Vdd vdd 0 {supply}",
         "Vb b 0 {supply}",
+        # the bit's inverse, as the bank's inverter drives it
+        "Enb nb 0 vdd b 1",
     ]
     for i, name in enumerate(names, 1):
         lines += [
-            f"X{i} p{i} n{i} b vdd 0 {name}",
+            f"X{i} p{i} n{i} b nb 0 {name}",
             f"Vp{i} p{i} 0 dc 0 ac 0",
             f"Vn{i} n{i} 0 dc 0 ac 0",
         ]
@@ -432,7 +474,7 @@ ROWS = [
         "min": 20,
         "unit": "",
         "corners": ["tt"],
-        "reason": "the target of 20 is the typical one; at 125 C and 1.08 V the design's switch falls to 15, "
+        "reason": "the target of 20 is the typical one; at 125 C and 1.08 V the design's switch falls to 16.6, "
                   "which switch_branch_q bounds at every corner",
         "about": "Q = -Im(Z) / Re(Z) across OUTP-OUTN with B at VDD, at 5 GHz: the bank's branch target",
     },
@@ -449,17 +491,18 @@ ROWS = [
         "figure": "swcell_rf.coff_con_ratio",
         "max": 0.45,
         "unit": "",
-        "about": "OUTP-OUTN capacitance with B at 0 over that with B at VDD, at 5 GHz, for units of 5 um and more: "
-                 "each bit's step (con - coff) stays above 55 % of con. The switch nodes' wiring and junctions "
-                 "set it; the design's cell reads 0.27 to 0.31, against 0.14 on its schematic",
+        "about": "OUTP-OUTN capacitance with B at 0 (NB at VDD) over that with B at VDD, at 5 GHz, for units of 5 um "
+                 "and more: each bit's step (con - coff) stays above 55 % of con. The switch nodes' wiring and "
+                 "junctions set it; the design's cell reads 0.27 to 0.32, against 0.19 on its schematic (signoff run "
+                 "signoff/prims.toml, 2026-12-24)",
     },
     {
         "name": "switch_small_off_on_ratio",
         "figure": "swcell_rf.small_coff_con_ratio",
         "max": 0.9,
         "unit": "",
-        "about": "the same ratio for units under 5 um, where the switch nodes' 2 to 3 fF of wiring rivals the "
-                 "2.15 fF MIM (0.79 to 0.82 for the 1.145 um unit)",
+        "about": "the same ratio for units under 5 um, where the switch nodes' wiring rivals the 2.15 fF MIM (0.78 to "
+                 "0.82 for the 1.145 um unit, signoff run signoff/prims.toml, 2026-12-24)",
     },
     {
         "name": "switch_tank_balance",

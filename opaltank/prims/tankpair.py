@@ -25,7 +25,7 @@ NAME = re.compile(r"^tankpair_w(\d+)_f(\d+)_l(\d+)_s(\d+)$")
 SWEEP = [
     "tankpair_w150_f4_l130_s1145",
     "tankpair_w2000_f8_l130_s5100",
-    "tankpair_w4375_f24_l130_s5200",
+    "tankpair_w4375_f24_l130_s5300",
     "tankpair_w4375_f24_l130_s15500",
     "tankpair_w10000_f4_l10000_s75000",
 ]
@@ -51,7 +51,7 @@ def parse_name(name):
     return size
 
 
-def draw(layout, finger_width=4.375, fingers=24, length=0.13, side=5.2, name=None):
+def draw(layout, finger_width=4.375, fingers=24, length=0.13, side=5.3, name=None):
     """A common-centroid nmos pair between two MIMs, OUTP's on the right and OUTN's on the left, each drain's
     strap reached by a route that is the other's mirror image about the pair's axis at x = 0."""
     check_size(finger_width, fingers, length, side)

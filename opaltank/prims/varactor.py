@@ -7,12 +7,15 @@ from .common import Device, Drawer, Record, check_finger, deck_header, layer_box
 
 NAME_PREFIX = "varpmos_"
 ACCUMULATION_PREFIX = "varacc_"
-PORTS = ["TANK", "VTUNE", "VDD", "VSS"]
+PORTS = ["TANK", "VTUNE", "VG", "VSS"]
 ACCUMULATION_PORTS = ["G", "W"]
 
 # bias resistor of design/vco.toml [varactor], the same in every cell
 BIAS_WIDTH = 0.5
 BIAS_LENGTH = 20.0
+
+# the tile's divider sets VG to this fraction of VDD (design/vco.toml [varactor] divider lengths)
+GATE_BIAS_FRACTION = 0.12
 
 MAX_FINGERS = 100
 COUPLING_NM = (1140, 75000)
@@ -35,7 +38,7 @@ SWEEP = [
     "varpmos_w2500_f10_l130_c15000",
     "varpmos_w150_f60_l500_c15000",
     "varpmos_w2500_f10_l500_c10000",
-    "varpmos_w2500_f10_l500_c15500",
+    "varpmos_w2900_f20_l250_c16500",
     "varpmos_w2500_f10_l500_c20000",
     "varpmos_w10000_f4_l500_c15000",
     "varpmos_w2000_f2_l10000_c15000",
@@ -135,15 +138,16 @@ def _size(value_um):
 
 
 def schematic(name):
-    """Tank varactor: coupling cap from TANK to GV, PMOS with gate on GV, rhigh from GV to VSS."""
+    """Tank varactor: coupling cap from TANK to GV, PMOS with gate on GV and drain, source and well on VTUNE,
+    rhigh from GV to the gate bias VG, its body on VSS."""
     size = parse_name(name)
     side = _size(size["coupling"])
     width = _size(size["finger_width"] * size["fingers"])
     return "\n".join([
         f".subckt {name} {' '.join(PORTS)}",
         f"XC1 TANK GV cap_cmim w={side} l={side} m=1",
-        f"XM1 VTUNE GV VTUNE VDD sg13_lv_pmos w={width} l={_size(size['length'])} ng={size['fingers']} m=1",
-        f"XR1 GV VSS VSS rhigh w={_size(BIAS_WIDTH)} l={_size(BIAS_LENGTH)} m=1 b=0",
+        f"XM1 VTUNE GV VTUNE VTUNE sg13_lv_pmos w={width} l={_size(size['length'])} ng={size['fingers']} m=1",
+        f"XR1 GV VG VSS rhigh w={_size(BIAS_WIDTH)} l={_size(BIAS_LENGTH)} m=1 b=0",
         ".ends",
         "",
     ])
@@ -251,7 +255,8 @@ def _supply_pin(draw, name, metal_outer, metal_hole):
 
 
 def draw(layout, finger_width=2.5, fingers=10, length=0.5, coupling=15.0, name=None):
-    """Tank varactor: cap_cmim from TANK to GV, PMOS in an n-well ring on VDD, rhigh from GV to VSS in a p-tap ring."""
+    """Tank varactor: cap_cmim from TANK to GV, PMOS in an n-well whose ring is on VTUNE with its drains and
+    sources, rhigh from GV to VG in a p-tap ring on VSS."""
     name = name or cell_name(finger_width, fingers, length, coupling)
     check_size(finger_width, fingers, length)
     check_coupling(coupling)
@@ -266,9 +271,14 @@ def draw(layout, finger_width=2.5, fingers=10, length=0.5, coupling=15.0, name=N
     active = core["active"]
     record.devices.append(Device(name="MV", model="sg13_lv_pmos", x_nm=active.center().x, y_nm=active.center().y,
                                  fingers=fingers, net="GV"))
-    outer, metal_outer, metal_hole = _ring(pen, "ntap")
+    outer, _, metal_hole = _ring(pen, "ntap")
     well = pen.box("NWell", outer.left - WELL_MARGIN_NM, outer.bottom - WELL_MARGIN_NM,
                    outer.right + WELL_MARGIN_NM, outer.top + WELL_MARGIN_NM)
+
+    # the strips' bar carried out to both sides of the ring puts the well on VTUNE: on VDD, the gate's
+    # swing below VSS put more than the oxide's 1.65 V from gate to well at the high supply
+    bar = core["bar"]
+    pen.box("Metal1", metal_hole.left - 100, bar.bottom, metal_hole.right + 100, bar.top)
 
     # coupling cap above the ring, its bottom plate taken down to metal2 on the GV rail
     side = tech.nm(coupling)
@@ -308,19 +318,18 @@ def draw(layout, finger_width=2.5, fingers=10, length=0.5, coupling=15.0, name=N
     pen.box("Metal2", min(trunk_x, stack_x) - RAIL_NM // 2, rail_y - RAIL_NM // 2,
             max(resistor_centre, stack_x) + RAIL_NM // 2, rail_y + RAIL_NM // 2)
 
-    # p-tap ring of the resistor, its bottom end tied to the ring
+    # p-tap ring of the resistor
     inner = db.Box(resistor_x + body.left - RING_CLEARANCE_NM, resistor_y + body.bottom - RING_CLEARANCE_NM,
                    resistor_x + body.right + RING_CLEARANCE_NM, rail_y + RAIL_NM // 2 + RING_CLEARANCE_NM)
     inner = db.Box(tech.snap(inner.left), tech.snap(inner.bottom), tech.snap(inner.right), tech.snap(inner.top))
     _, ptap_outer, ptap_hole = tap_ring(pen, inner, "ptap", TAP_WIDTH_NM["ptap"])
-    pen.box("Metal1", resistor_x + low[0], ptap_hole.bottom - 100, resistor_x + low[2], resistor_y + low[3])
+    gate_bias = db.Box(resistor_x + low[0], resistor_y + low[1], resistor_x + low[2], resistor_y + low[3])
 
     # pins
     top = cap.bbox_per_layer(pen.index("TopMetal1"))
     pen.pin("TopMetal1", "TANK", top.moved(cap_x, cap_y))
-    bar = core["bar"]
     pen.pin("Metal2", "VTUNE", db.Box(bar.left, bar.bottom, bar.left + BAR_NM, bar.top))
-    _supply_pin(pen, "VDD", metal_outer, metal_hole)
+    pen.pin("Metal1", "VG", gate_bias)
     _supply_pin(pen, "VSS", ptap_outer, ptap_hole)
     return cell, record
 
@@ -356,10 +365,11 @@ def gate_capacitance_ff(finger_width, fingers, length, toxo=NMOS_TOXO_M):
     return EPSILON_OX / toxo * finger_width * fingers * length * 1e3
 
 
-def _bench(title, names, instance, hand=None):
+def _bench(title, names, instance, hand=None, extra=()):
     """Capacitance and Q of each cell at FREQUENCY_HZ from its driven port, at every tuning voltage."""
     lines = [
         *deck_header(title, vmid=True),
+        *extra,
         "",
     ]
     for i, name in enumerate(names, 1):
@@ -423,7 +433,8 @@ def bench(cells):
     for name in names:
         parse_name(name)
     return _bench("varactor C(VTUNE) and Q of every tank varactor at 5 GHz", names,
-                  lambda i, name: [f"X{i} t{i} v{i} d{i} 0 {name}", f"Vd{i} d{i} 0 {{supply}}"])
+                  lambda i, name: [f"X{i} t{i} v{i} vg 0 {name}"],
+                  extra=[f".param vgate = 'supply * {GATE_BIAS_FRACTION}'", "Vg vg 0 dc {vgate}"])
 
 
 def accumulation_bench(cells):

@@ -3,11 +3,10 @@ varactor_sense C(VTUNE) of the two varactor candidates at 5 GHz
 Xn vtn gn vtn 0 sg13_lv_nmos w=20u l=0.5u ng=10
 Vgn gn 0 dc 0.6 ac 1
 Vtn vtn 0 dc 0.3
-* pmos: gate held near VSS behind a coupling capacitor, drain and source on VTUNE, well on VDD
-Xp vtp gp vtp vdd sg13_lv_pmos w=20u l=0.5u ng=10
+* pmos: gate held near VSS behind a coupling capacitor, drain, source and well on VTUNE
+Xp vtp gp vtp vtp sg13_lv_pmos w=20u l=0.5u ng=10
 Vgp gp 0 dc 0 ac 1
 Vtp vtp 0 dc 0.3
-Vdd vdd 0 1.2
 .control
 foreach v 0.3 0.6 0.9
   alter vtn dc = $v

@@ -1,0 +1,446 @@
+Floorplan of the VCO tile
+=========================
+
+The tile holds the coil and, below its port edge, the core, the bank, the two varactors and the tail mirror at
+the sizes of ``design/vco.toml``. The core sits on the tile's axis right under the coil's ports, the bank is split
+into two halves beside it and the varactors lie outside the bank, so that the leads from the coil's ports to the
+tank's taps stay short. Every block is mirror-symmetric about the axis with OUTP and OUTN exchanged. The
+coordinates below are written by ``python3 -m opaltank.floorplan`` (2026-12-24), which builds each block with its
+generator, places it and checks the plan, and ``tests/test_floorplan.py`` holds this document's tables to that
+output.
+
+Coordinates
+-----------
+
+All coordinates are in um. The origin is the middle of the coil's port edge, which is the origin of the kit's
+inductor2 PCell, x runs to the right and y runs up into the coil. The PCell is placed unrotated at the origin, so
+its LA pin (OUTP) lies left of the axis, from x = -13.05 to -1.05, and LB (OUTN) right of it, from 1.05 to 13.05,
+both on TopMetal1 from y = -1 to 1. The PCell's bounding box runs from (-140.12, -1) to (140.12, 280.24), 1 um
+below its IND outline where the port strips end. Every other block lies below y = 0.
+
+Blocks
+------
+
+Each box is the generator's bounding box at the design's sizes, built with klayout.db as ``opaltank/build.py``
+builds it, and the cell column names the cell that gave it. The coil's box is its IND outline. A block marked
+mirrored is drawn mirrored about its own vertical axis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - cell
+     - left
+     - bottom
+     - right
+     - top
+     - mirrored
+   * - coil, IND outline
+     - inductor2 PCell
+     - -140.12
+     - 0.00
+     - 140.12
+     - 280.24
+     - no
+   * - PMOS pair
+     - ``ringed_n_xpair_pmos_cc_w3950_f40_l130``
+     - -20.09
+     - -39.58
+     - 20.09
+     - -3.00
+     - yes
+   * - NMOS pair
+     - ``ringed_p_xpair_nmos_cc_w4375_f24_l130``
+     - -12.62
+     - -72.23
+     - 12.62
+     - -41.58
+     - yes
+   * - bank, left half
+     - ``bank4``
+     - -56.89
+     - -99.13
+     - -22.09
+     - -3.00
+     - yes
+   * - bank, right half
+     - ``bank4``
+     - 22.09
+     - -99.13
+     - 56.89
+     - -3.00
+     - no
+   * - varactor, OUTP
+     - ``varpmos_w2900_f20_l250_c16500``
+     - -83.70
+     - -47.33
+     - -58.89
+     - -3.00
+     - yes
+   * - varactor, OUTN
+     - ``varpmos_w2900_f20_l250_c16500``
+     - 58.89
+     - -47.33
+     - 83.70
+     - -3.00
+     - no
+   * - tail mirror
+     - ``ringed_n_mirror_pmos_r60_k4_w4875_l300``
+     - -51.86
+     - -124.24
+     - 51.86
+     - -101.13
+     - no
+   * - p-tap ring, outer edge
+     - 
+     - -85.70
+     - -126.24
+     - 85.70
+     - -1.00
+     - 
+   * - p-tap ring, inner edge
+     - 
+     - -84.70
+     - -125.24
+     - 84.70
+     - -2.00
+     - 
+   * - tile
+     - 
+     - -140.12
+     - -127.24
+     - 140.12
+     - 280.24
+     - 
+
+The core's two pairs are stacked on the axis, the PMOS pair nearest the ports because it carries the larger share
+of the core's capacitance. Each pair is drawn by ``opaltank/prims/pairs.py`` in its own ring and placed mirrored,
+because the generator puts OUTP's strap right of the pair's axis while LA, which carries OUTP, is on the left.
+Its tank routes rise to TopMetal1 by ``route_mirrored``, as the tank pair's do. The PMOS pair's sources reach the
+tail mirror through a TAIL route of about 40 um on Metal4 beside the NMOS pair. The bank halves and the varactors
+have their tops level with the PMOS pair's, 3 um below the coil, and the tail mirror is centred on the axis 2 um
+below the NMOS pair.
+
+Blocks are 2 um apart, more than the 1.80 um of NW.b1 between wells on different nets.
+
+The varactors' gate-bias divider (two rhigh 2 um wide, 32.35 and 4.41 um long), its 10 um cap_cmim and VTUNE's
+26 um decoupling cap_cmim have no generator cell yet, so the plan does not place them. They carry no tank
+current and go in the free corners below the coil's chamfers, the decoupling cap nearest the varactors' VTUNE
+pins.
+
+The coil's keep-out
+-------------------
+
+The SG13G2 Layout Rules, section 6.12 Inductors, ask that the inductor be completely enclosed by the IND layer,
+with its connection points touching the IND edge. The kit's inductor2 PCell draws IND, PWell:block, NoRCX and the
+nofill layers of Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2 on one octagon 30 um beyond the outer
+turn, from (-140.12, 0) to (140.12, 280.24) with its bottom flat from x = -58.04 to 58.04. The rules name no
+distance from IND to other devices. At the octagon's edge the coil's PWell:block ends, where PWB.c (0.62 um to
+NWell), PWB.e (0.31 um to N+Activ) and PWB.f (0.24 um to P+Activ) apply. The plan keeps the tile's p-tap ring
+1 um outside the octagon and every block 3 um outside it, and nothing but the leads crosses into it.
+
+Guard rings and substrate taps
+------------------------------
+
+Every block brings its own rings: each pair and the tail mirror their ringed cell (a p-tap ring on VSS round the
+NMOS pair, n-well rings on VDD round the PMOS pair and the mirror), each bank switch cell its tap rings, joined
+along its column by the bank's VSS straps, and each varactor an n-well ring on VDD round its PMOS and a p-tap
+ring on VSS round its bias resistor. The tile adds a p-tap ring on VSS, 1 um wide and 1 um outside the blocks,
+whose top runs from y = -1 to -2 between the coil and the blocks. No tap lies inside the octagon, whose PWell:block
+leaves no p-well to tie. The leads and the bank's TopMetal2 bridges cross the ring's top. The tile's corners
+beside the ring, below the coil's chamfers, are free for supply decoupling.
+
+The bank
+--------
+
+``opaltank/prims/bank4.py`` draws the bank today as one column of 15 switch cells on the tank's axis,
+17.10 x 278.55 um with the bit inverters at its foot, with a TopMetal1 spine for each tank net. On the axis that
+column would sit below the core, with the capacitance-weighted centre of its taps some 200 um from the ports. The plan splits it into two halves
+of 2 columns and 4 rows, one on each side of the core, and the generator must change as follows:
+
+- Each half holds 4 cells of bit 3, 2 of bit 2 and 1 of bit 1, and bit 0 becomes one half unit in each half: a
+  switch cell of half the MIM area (3.745 um square for the 5.3 um unit) with half the switch (6 um in 2
+  fingers). Every bit's centroid stays on the half's centre.
+- In both columns of a half, the plates of the half's own side face the axis (OUTP in the left half, OUTN in the
+  right). Each column keeps its two TopMetal1 spines, and the spines that do not face their own lead join it
+  through TopMetal2 bridges across the spines and strips between.
+- The control buses B0 to B3 and VDD run on Metal3 to the bottom of each half and join under the tail.
+- The right half is the left half's mirror image with OUTP and OUTN exchanged.
+
+Each half is reserved 96.13 um in height, 20 % more than the 80.11 um that 4 rows and the inverters take at
+today's 18.04 um pitch, for the half units and the bridges, and the taps are placed at the centre of the half. The bank's bench and the tank-net balance check must take the
+two halves and the half unit once they are drawn.
+
+The leads
+---------
+
+The leads are two TopMetal1 strips, 20 um wide and 10 um apart (centres at x = -15 and 15), from the coil's pins
+straight down the axis over the PMOS and NMOS pairs to the NMOS pair's bottom at y = -72.23. At the port edge each
+strip overlaps its pin from 5 to 13.05 um off the axis. The pairs' tank routes rise to the strips by via stacks,
+and the bank's spines and the varactors' tank pins join them through the bridges. Below the NMOS pair, OUTP and
+OUTN continue to their pins on 2 um of TopMetal1. The strips are under the 30 um of Slt.c, so they need no slits.
+Over 61 um, 12 um strips at the ports' own 2.1 um gap would have 15.6 pH and 0.154 ohm a lead at 5 GHz, and
+the 20 um strips 10 um apart have 17.5 pH and 0.088 ohm. The resistance falls by 43 % for 12 % more
+inductance, because the other strip's opposite current crowds the current less.
+
+Each tap below is where a block meets OUTP, with its path from the centre of the LA pin along the axes and the
+block's capacitance from OUTP to the common mode at four states of the bank code and VTUNE. OUTN's taps are the
+mirror images. Each bank column is a tap at the middle of its spine and carries a quarter of the bank. The
+capacitances come from ``design/characterised.toml``: the bank's from the switch cell's extracted on and off
+capacitance (twice the differential figure, for 15 units), the varactor's from its extracted figure at VTUNE
+0.3 and 0.9 V. The core's is what the schematic's tank at tt, code 0 and VTUNE 0.6 V (484 fF across the coil,
+5.839 GHz on the op bench) leaves after the bank's off units, the varactor and half the coil's oxide
+capacitance, 703 fF, split between the pairs by gate width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tap (OUTP side)
+     - x
+     - y
+     - path (um)
+     - code 0, VTUNE 0.3 V (fF)
+     - code 0, VTUNE 0.9 V (fF)
+     - code 15, VTUNE 0.3 V (fF)
+     - code 15, VTUNE 0.9 V (fF)
+   * - PMOS pair
+     - -11.64
+     - -21.29
+     - 25.9
+     - 422.0
+     - 422.0
+     - 422.0
+     - 422.0
+   * - NMOS pair
+     - -7.56
+     - -56.90
+     - 57.4
+     - 280.5
+     - 280.5
+     - 280.5
+     - 280.5
+   * - bank, left half, column 1
+     - -25.59
+     - -51.06
+     - 69.6
+     - 49.5
+     - 49.5
+     - 166.0
+     - 166.0
+   * - bank, right half, column 1
+     - 35.69
+     - -51.06
+     - 93.8
+     - 49.5
+     - 49.5
+     - 166.0
+     - 166.0
+   * - bank, left half, column 2
+     - -43.29
+     - -51.06
+     - 87.3
+     - 49.5
+     - 49.5
+     - 166.0
+     - 166.0
+   * - bank, right half, column 2
+     - 53.39
+     - -51.06
+     - 111.5
+     - 49.5
+     - 49.5
+     - 166.0
+     - 166.0
+   * - varactor, OUTP
+     - -68.14
+     - -11.85
+     - 72.9
+     - 67.3
+     - 119.4
+     - 67.3
+     - 119.4
+   * - weighted centre
+     - 
+     - 
+     - 
+     - 51.5 um
+     - 52.6 um
+     - 64.2 um
+     - 64.5 um
+
+The lead in the model is one lumped strip a side, as long as the path to the capacitance-weighted centre of the
+taps, taken at the state where that centre is farthest: 64.5 um at code 15 and VTUNE 0.9 V, which
+``design/vco.toml`` rounds up to 65 um. To first order, an inductance L in series with a tap of capacitance C
+makes the tap look like C (1 + w^2 L C), and a series resistance loses power as the square of the tap's current.
+Where taps share a segment, its inductance and resistance act on the square of the current it carries, so the
+lumped lead that shifts the frequency and the loss as the drawn leads do is the sum of each segment's length times
+the square of its share of the tank current. No segment carries more than the whole current, so the
+capacitance-weighted centre bounds that sum from above. The bank's bridges are not coupled to the other tank net
+as the strips are, so on those segments the bound is less firm.
+
+``opaltank/models/inductor.py`` writes each lead into ``opaltank/models/inductor2.lib`` in series with LA or LB,
+ahead of the cell's own port leads. The model's figures of the leads at tt and 27 C, from ``python3 -m
+opaltank.models.inductor --turns 2 --width 12 --spacing 2.1 --diameter 168 --lead-metal TopMetal1 --lead-width
+20 --lead-spacing 10 --lead-length 65 --report`` (2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - element of each lead
+     - value
+     - from
+   * - self-inductance
+     - 30.58 pH
+     - Grover's bar formula (``strip_inductance``)
+   * - mutual inductance with the other lead
+     - 11.73 pH
+     - Grover's formula for parallel bars at the strips' geometric mean distance
+   * - inductance at 5 GHz, net of coupling
+     - 18.85 pH
+     - the difference, since the leads carry opposite currents
+   * - R_dc
+     - 0.0585 ohm
+     - 3.25 squares at ``tm1_rsheet_ohm`` with TopMetal1's tc1
+   * - R_ac at 5 GHz
+     - 0.0941 ohm
+     - R_dc and two parallel R-L branches fitted to the filament solution of the pair (1.617 times R_dc at 5 GHz)
+   * - C_ox, half at each end
+     - 8.07 fF
+     - the strip's area and outer sidewall over the oxide below TopMetal1
+   * - substrate branch, half at each end
+     - 5529 ohm, 9.53 fF
+     - a thin strip on a half space
+
+Every resistance follows ``tm1_rsheet_ohm``, which the model interpolates from ``tm2_rsheet_ohm`` at each
+corner, and scales with tc1, as the coil's own TopMetal1 does. With the leads, the model's Q at 5 GHz falls from
+20.84 to 19.36 at typical and 27 C, and Rp / 2 from 509 to 486 ohm. The model takes the leads over the
+substrate. Where they pass over the core's Metal3 straps and rails their capacitance to VSS, VDD and TAIL is
+larger, and the tile's extraction will hold that.
+
+Pins
+----
+
+Every pin is a 2 um square on the tile's bottom edge. OUTP and OUTN lie under the leads' centres and IBIAS on
+the axis under the tail mirror.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - metal
+     - left
+     - bottom
+     - right
+     - top
+   * - VTUNE
+     - Metal2
+     - -86.00
+     - -127.24
+     - -84.00
+     - -125.24
+   * - B3
+     - Metal3
+     - -66.00
+     - -127.24
+     - -64.00
+     - -125.24
+   * - B2
+     - Metal3
+     - -56.00
+     - -127.24
+     - -54.00
+     - -125.24
+   * - B1
+     - Metal3
+     - -46.00
+     - -127.24
+     - -44.00
+     - -125.24
+   * - B0
+     - Metal3
+     - -36.00
+     - -127.24
+     - -34.00
+     - -125.24
+   * - OUTP
+     - TopMetal1
+     - -16.00
+     - -127.24
+     - -14.00
+     - -125.24
+   * - IBIAS
+     - Metal2
+     - -1.00
+     - -127.24
+     - 1.00
+     - -125.24
+   * - OUTN
+     - TopMetal1
+     - 14.00
+     - -127.24
+     - 16.00
+     - -125.24
+   * - VSS
+     - Metal3
+     - 39.00
+     - -127.24
+     - 41.00
+     - -125.24
+   * - VDD
+     - Metal3
+     - 54.00
+     - -127.24
+     - 56.00
+     - -125.24
+
+Area
+----
+
+The tile is 280.24 x 407.48 um, 114192 um2, against the 80000 um2 of the stretch row area. The coil's octagon
+alone spans 280.24 x 280.24 um, 78534 um2, so with this coil the row can't be met whatever the placement below
+it.
+
+What the leads cost
+-------------------
+
+The table gives the leads' cost on the binding rows, on attempt 6's sizes and with the first plan's 61 um
+leads. Each figure comes from ``python3 -m opaltank.study
+--corners slow_cold_low,fast_cold_high --benches op,tune --jobs 2`` on the schematic, or with ``--parasitics
+design/characterised.toml`` for the primitives' extracted extras, run on 2026-12-24. The runs with the leads
+used ``design/vco.toml`` as above (``--out /tmp/floorplan_study`` and ``/tmp/floorplan_study_x``), and the runs
+without them a clone of commit 9da22ff, whose model has no tile leads (``/tmp/floorplan_study_without`` and
+``/tmp/floorplan_study_without_x``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - leads
+     - gm_rp at slow_cold_low
+     - f_min at slow_cold_low (GHz)
+     - f_max at fast_cold_high (GHz)
+   * - schematic
+     - without
+     - 2.122
+     - 4.657
+     - 5.536
+   * - schematic
+     - 61 um a side
+     - 2.083
+     - 4.599
+     - 5.464
+   * - schematic with the extras
+     - without
+     - 2.097
+     - 4.626
+     - 5.298
+   * - schematic with the extras
+     - 61 um a side
+     - 2.059
+     - 4.569
+     - 5.230
+
+The leads take 0.038 to 0.039 from gm_rp and 68 to 72 MHz (1.3 %) from f_max, and lower f_min by 57 to 58 MHz.
+With the extras and the leads, gm_rp kept 0.059 over its limit of 2 and f_max 30 MHz over 5.2 GHz, both short
+of the design's targets of 2.2 and 5.25 GHz. Attempt 7 of the sizing attempts recovers them with the 65 um leads
+of this plan.

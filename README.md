@@ -121,10 +121,11 @@ after a prims run and commit it.
 | `opaltank/check.py` | the GDS checker (`make check`): common centroids, closed tap rings and no n-channel gate over NWell, found in the GDS |
 | `opaltank/rules.py` | the project's own script for the kit's LU.b and wide-line spacings (`make rules`), TopMetal2's exempt inside IND |
 | `opaltank/budget.py` | reads `doc/budget.rst` and fails when a run plans past 10 minutes or CI past 60 |
+| `opaltank/floorplan.py` | the VCO tile's floorplan: builds each block with its generator, places it, checks the plan and weighs the leads from the coil's ports (`doc/floorplan.rst`) |
 | `design/vco.toml` | the VCO's sizes, chosen by the study in `doc/attempts.rst` |
 | `design/characterised.toml` | the primitives' extracted figures at tt, written by `python3 -m opaltank.characterised` |
 | `signoff/` | configurations, the locked limits and `pending` |
-| `doc/` | design review table (`design_review.rst`), the sizing attempts (`attempts.rst`) and the CI time budget (`budget.rst`) |
+| `doc/` | design review table (`design_review.rst`), the sizing attempts (`attempts.rst`), the tile's floorplan (`floorplan.rst`) and the CI time budget (`budget.rst`) |
 
 ## Cross-coupled pairs
 
@@ -151,20 +152,21 @@ its extracted netlist at the five short-form corners, by its own deck in `benche
 
 | cell | example | ports | drawn |
 |---|---|---|---|
-| tail mirror | `mirror_pmos_r30_w6500_l300` | `IBIAS TAIL VDD` | one reference unit of two fingers in the middle of a row of N output units (N from 8 to 32, even), a dummy finger at each end, one n-well in an ntap1 ring |
+| tail mirror | `mirror_pmos_r30_w6500_l300`, `mirror_pmos_r60_k4_w4875_l300` | `IBIAS TAIL VDD` | K reference units of two fingers (`k`, 1 when absent) among N output units in one row, N over K from 8 to 32, the references on the outputs' centroid, dummy fingers at the ends, one n-well in an ntap1 ring |
 | cap_cmim array | `mim_a4x2_s5100` | `TOP BOT` | 4 by 2 units of the given side, a ring of dummy units with both plates on BOT |
-| bank switch cell | `swcell_s5100_w10000_f4_l130` | `OUTP OUTN B VDD VSS` | a cap_cmim on each tank net, the sg13_lv_nmos series switch between them and a pull-up and pull-down on each switch node, mirror images about the cell's axis |
-| tank varactor | `varpmos_w2500_f10_l500_c15000` | `TANK VTUNE VDD VSS` | a cap_cmim of side C from TANK to the gate of an sg13_lv_pmos whose drain and source are on VTUNE and well on VDD, biased to VSS through 20 um of rhigh |
+| bank switch cell | `swcell_s5300_w12000_f4_l130` | `OUTP OUTN B NB VSS` | a cap_cmim on each tank net, the sg13_lv_nmos series switch between them, and on each switch node an rhigh divider from NB to VSS (about 0.6 VDD when the bit is off) and an sg13_lv_nmos pull-down with its gate on B, mirror images about the cell's axis |
+| tank varactor | `varpmos_w2900_f20_l250_c16500` | `TANK VTUNE VG VSS` | a cap_cmim of side C from TANK to the gate of an sg13_lv_pmos whose drain, source and well are on VTUNE, its gate biased from VG through 20 um of rhigh in a p-tap ring on VSS |
 | ringed cell | `ringed_p_xpair_nmos_cc_w2000_f8_l130`, `ringed_n_gleft3000_mirror_pmos_r16_w2000_l130` | the inner cell's | the inner cell in a p-tap guard ring on VSS (`p`) or an n-well guard ring on VDD (`n`), strapped to the inner cell's own ring, with a gap only where the name asks (`g` side and width) |
-| tank pair | `tankpair_w4375_f24_l130_s5200` | `OUTP OUTN S VSS BP BN` | a common-centroid NMOS pair and a cap_cmim on each side, wired to OUTP and OUTN by `route_mirrored` about the pair's axis |
-| bank | `bank4` | `OUTP OUTN B0 B1 B2 B3 VDD VSS` | 15 design switch cells in one column on the tank's axis, bit k of 2^k cells centred on the middle row, OUTP and OUTN on TopMetal1 spines drawn by `route_mirrored`; its xschem schematic `cells/bank4.sch` is drawn from the generator's netlist |
+| tank pair | `tankpair_w4375_f24_l130_s5300` | `OUTP OUTN S VSS BP BN` | a common-centroid NMOS pair and a cap_cmim on each side, wired to OUTP and OUTN by `route_mirrored` about the pair's axis |
+| bank | `bank4` | `OUTP OUTN B0 B1 B2 B3 VDD VSS` | 15 design switch cells in one column on the tank's axis, bit k of 2^k cells centred on the middle row, an inverter a bit making NB, OUTP and OUTN on TopMetal1 spines drawn by `route_mirrored`; its xschem schematic `cells/bank4.sch` is drawn from the generator's netlist |
 | accumulation varactor | `varacc_w2500_f10_l500` | `G W` | an nmos drawn in an n-well; in `signoff/varactor_acc.toml` only, where its LVS fails openly (design review R8) |
 
-The figures the sizing needs, at tt on the extracted netlists of `signoff run signoff/prims.toml`: the design's
-mirror (1:30) delivers 7.9 % under its ratio with TAIL 0.3 V under VDD; the 5.1 um MIM unit reads 1.06 to 1.08
-times its area at 1.5 fF/um2; the design's switch cell (`swcell_s5200_w10500_f4_l130`) has 59.5 ohm on, 21.3 fF
-on and 6.0 fF off; the design's varactor (`varpmos_w2500_f10_l500_c15500`) gives 44.7, 102.7 and 110.2 fF from
-TANK at VTUNE 0.3, 0.6 and 0.9 V on the quasi-static model. `python3 -m opaltank.characterised` writes these
+The figures the sizing needs, at tt on the extracted netlists of `signoff run signoff/prims.toml` (2026-12-24):
+the design's mirror (60 over 4) delivers 5.8 % under its ratio with TAIL 0.3 V under VDD; the 5.1 um MIM unit
+reads 1.06 to 1.08 times its area at 1.5 fF/um2; the design's switch cell (`swcell_s5300_w12000_f4_l130`) has
+50.3 ohm on, 22.1 fF on and 6.6 fF off; the design's varactor (`varpmos_w2900_f20_l250_c16500`), its gate
+biased at 0.12 VDD, gives 66.9, 106.2 and 119.0 fF from TANK at VTUNE 0.3, 0.6 and 0.9 V on the quasi-static
+model. `python3 -m opaltank.characterised` writes these
 figures, and what the layout adds to the schematic, into `design/characterised.toml`, which
 `python3 -m opaltank.study --parasitics` adds to a variant's netlist.
 
@@ -194,16 +196,17 @@ point with `python3 -m opaltank.benchpost` or `python3 -m opaltank.stress` readi
 | `startup` | a VDD step and a 200 uA differential kick, codes 0 and 15, 200 ns | `t90_ns` and each settled amplitude |
 | `stress` | 10 ns of settled oscillation at codes 0 and 15 and VTUNE 0.3 and 0.9 V, every node saved | `device_voltage_v`, `junction_forward_v`, `drain_source_v` |
 
-A transient settles for 40 ns and holds each code 12 ns. Frequency is taken from the last 20 periods of a
-state and swing from the last 10. VTUNE and VDD never step inside a run, because the varactor's gate bias decays
-with about 30 ns after a step. The frequency is corrected for the trapezoidal rule's phase lag at the run's own
-time steps (0.21 % at 5 GHz and 5 ps), and `tests/test_vco_tune.py` holds it against a run at 1.25 ps. The stress
-bench finds every MOS of the netlist that signoff simulates, so it judges the schematic and an extracted netlist
-alike, and prints the worst device and terminal pair of each state in its log.
+A transient settles for 40 ns and holds each code 12 ns. Frequency is taken from the last 20 periods of a state
+and swing from the last 10. VTUNE and VDD never step inside a run, because the varactor's gate bias settles with
+30 to 90 ns after a step (design review, V2 and V5). The frequency is corrected for the trapezoidal rule's phase
+lag at the run's own time steps (0.21 % at 5 GHz and 5 ps), and `tests/test_vco_tune.py` holds it against a run at
+1.25 ps. The stress bench finds every MOS of the netlist that signoff simulates, so it judges the schematic and an
+extracted netlist alike, and prints the worst device and terminal pair of each state in its log.
 
 `signoff/vco_full.toml` is the full characterisation: the locked `vco_full.limits.toml` at tt and at ss and ff
 with each passive corner, at 1.08 and 1.32 V and -40 and 125 C. Its tune bench is `benches/tune_full.sp`, which
-adds VTUNE 0.45 and 0.75 V for Kvco. It runs outside CI with `make full`, which took 21 minutes on 6 cores on 2026-12-24.
+adds VTUNE 0.45 and 0.75 V for Kvco. It runs outside CI with `make full`, whose `signoff run
+signoff/vco_full.toml` took 34 minutes on 4 cores on 2026-12-24.
 
 ## The inductor model
 
