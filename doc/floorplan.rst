@@ -171,6 +171,109 @@ Each half is reserved 96.13 um in height, 20 % more than the 80.11 um that 4 row
 today's 18.04 um pitch, for the half units and the bridges, and the taps are placed at the centre of the half. The bank's bench and the tank-net balance check must take the
 two halves and the half unit once they are drawn.
 
+The halves are now drawn by ``opaltank/prims/bankhalf.py`` as the cell ``bankhalf``, which measures
+36.28 x 103.40 um as built by ``python3 -m opaltank.build signoff/prims.toml bankhalf`` (2026-12-24). The cell is
+the left half, with 2 columns of 5 switch cells. The table gives the bit of each cell, rows counted from the
+bottom and the outer column first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - outer column
+     - inner column
+   * - 5
+     - bit 3
+     - bit 3
+   * - 4
+     - bit 1
+     - bit 2
+   * - 3
+     - bit 0
+     - bit 0
+   * - 2
+     - bit 2
+     - bit 1
+   * - 1
+     - bit 3
+     - bit 3
+
+Bits 3 and 2 use the unit cell, bit 1 a half unit and bit 0 a quarter unit, so each half holds 4, 2, 1 and 0.5
+units and the two halves of the tile hold the bank's 15.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bit
+     - switch cell
+     - MIM side
+     - switch
+     - cells in a half
+   * - 3, 2
+     - ``swcell_s5300_w12000_f4_l130``
+     - 5.3 um
+     - 12 um in 4 fingers
+     - 4, 2
+   * - 1
+     - ``swcell_s3745_w6000_f2_l130``
+     - 3.745 um
+     - 6 um in 2 fingers
+     - 2
+   * - 0
+     - ``swcell_s2650_w3000_f2_l130``
+     - 2.65 um
+     - 3 um in 2 fingers
+     - 2
+
+The half unit's side is the unit's over the square root of 2 and the quarter unit's is half the unit's, both
+rounded down to the 5 nm grid. The switch generator takes an even number of fingers and at least 2, so the
+quarter unit's 3 um switch is drawn in 2 fingers of 1.5 um rather than in one finger of the unit's 3 um.
+
+The MIMs of every cell are centred on their row's line, and the rows' lines are point-symmetric about the middle
+row's, so every bit's centroid is the centre of the middle row. ``python3 -m opaltank.check
+build/gds/bankhalf.gds`` (2026-12-24) finds bits 3, 2 and 0 on the centre and bit 1 0.5 nm from it, within the
+checker's 5 nm. Rows 1 and 2, and rows 4 and 5, keep the 18.04 um pitch of ``bank4``. The middle row's line
+stands 17.425 um from its neighbours', so that the unit cells keep their gates on Metal2 tracks. The half and
+quarter units' gates then fall between tracks, and their B and NB landings are stretched down on Metal2 to the
+track below.
+
+The switch cells are turned so that their OUTP plates face the tile's axis on the right. The columns stand
+19.68 um apart on TopMetal1 tracks, each with its two TopMetal1 spines on the unit's plates. The smaller units'
+plates are widened on TopMetal1 to reach the spines. The OUTP bridge joins the outer OUTP spine to the inner one
+over the inner OUTN spine. The OUTN bridge joins both OUTN spines and runs on over the inner OUTP spine to the
+cell's right edge, where the tile's bridge to the OUTN lead lands. The bridges lie halfway between the lines of
+rows 2 and 3, because at the middle row their TopMetal1 landings would come within the 0.60 um of MIM.e of the
+quarter units' MIMs. The inverters sit under the inner column, so the cell has the ports of ``bank4`` in the same
+order. The right half is the same cell placed mirrored, with its OUTP port on the tile's OUTN, so in the tile the
+right half is the mirrored one, not the left as in the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - place
+   * - OUTP
+     - TopMetal1
+     - the inner column's top OUTP plate
+   * - OUTN
+     - TopMetal2
+     - a 2 um square at the right edge, between rows 2 and 3
+   * - B0 to B3
+     - Metal3
+     - bottom edge, under the inner column
+   * - VDD
+     - Metal3
+     - bottom edge, on the inner column's axis
+   * - VSS
+     - Metal1
+     - the inverters' p-tap ring
+
+``python3 -m opaltank.floorplan`` (2026-12-24) still reserves each half 34.80 x 96.13 um from the pitch of
+``bank4`` and the plan's 2 columns of 4 rows. The drawn cell is 7.27 um taller and 1.48 um wider than that,
+because of its fifth row and because the plan assumed columns 17.70 um apart. When the plan takes the drawn cell,
+the halves' bottoms move down by 7.27 um, and the varactors must move out by 1.48 um to keep the 2 um block gap.
+
 The leads
 ---------
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import tech
-from .prims import bank4, mim
+from .prims import bank4, bankhalf, mim
 
 GRID_NM = tech.GRID_NM
 ACCUMULATION_PREFIX = "varacc_"
@@ -81,7 +81,7 @@ def groups_of(name):
         return {"mirror": {"MR": "IBIAS", "MT": "TAIL"}}
     if name.startswith("mim_"):
         return {"array": MIM_ROLES}
-    if name.startswith(bank4.NAME_PREFIX):
+    if name.startswith((bank4.NAME_PREFIX, bankhalf.NAME_PREFIX)):
         return {"bits": BANK_BITS}
     if name.startswith(("swcell_", "varpmos_", ACCUMULATION_PREFIX)):
         return {}

@@ -15,11 +15,12 @@ class Generator:
 def generators():
     """Every primitive's generator, by the prefix of its cell names."""
     from .. import netlists
-    from . import bank4, mim, mirror, pairs, rings, switch, tankpair, varactor
+    from . import bank4, bankhalf, mim, mirror, pairs, rings, switch, tankpair, varactor
 
     return [
         Generator("xpair_", pairs.parse_pair_name, pairs.cross_coupled_pair, netlists.cross_coupled_pair),
         Generator(bank4.NAME_PREFIX, bank4.parse_name, bank4.draw, bank4.schematic, bank4.BENCH_NAME, bank4.bench),
+        Generator(bankhalf.NAME_PREFIX, bankhalf.parse_name, bankhalf.draw, bankhalf.schematic),
         Generator(mirror.NAME_PREFIX, mirror.parse_name, mirror.draw, mirror.schematic, "mirror", mirror.bench),
         Generator(mim.NAME_PREFIX, mim.parse_name, mim.draw, mim.schematic, "mim_cap", mim.bench),
         Generator(switch.NAME_PREFIX, switch.parse_name, switch.draw, switch.schematic, "swcell_rf", switch.bench),

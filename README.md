@@ -34,21 +34,18 @@ a configuration (`python3 -m opaltank.benchpost`, `python3 -m opaltank.vco`) mus
 puts `.venv/bin` first on `PATH`. Outside make, call `.venv/bin/python3 -m opaltank.X` or activate the venv first.
 Delete `.venv` to install afresh.
 
-Run times on 2 cores:
+Run times on 2 cores, from `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a new clone of commit 74f351d
+(2026-12-24), while other runs shared the machine:
 
 | step | wall time |
 |---|---|
-| `make setup` (new `.venv`, empty pip cache) | 20 s |
-| `make test` (921 passed, 2 xfailed) | 110 s |
-| `make signoff` | 701 s (prims 103 s, varactor_acc 11 s, vco 587 s, cp under 1 s) |
-| `make characterised` | 1 s |
-| all of `.ci/run` | 846 s |
+| `make test` (1184 passed, 3 xfailed) | 169 s, as pytest reports it |
+| all of `.ci/run` | 1125 s |
 
-These were measured on 2026-12-24 by `HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run` on a new clone of commit
-6a79d7e, with the uncommitted changes that bring in `.venv` and `make characterised` (Makefile, `.ci/run`,
-`.gitignore`, `pyproject.toml`, `opaltank/characterised.py`, `tests/test_characterised.py`) copied in and no other
-change. Each time is taken between the step headings that `.ci/run` prints, and the split of `make signoff`
-between its verdict lines.
+The split of `make signoff` between its configurations was not timed in that run. In the earlier run of
+commit 6a79d7e, set-up took 20 s, prims 103 s, varactor_acc 11 s and `make characterised` 1 s; the vco
+configuration, whose benches have since grown, took 587 s then and 409 s on 4 cores alone for the schematic of
+attempt 7 (Sizing attempts of the VCO).
 
 ## Results and verdicts
 
@@ -159,6 +156,7 @@ its extracted netlist at the five short-form corners, by its own deck in `benche
 | ringed cell | `ringed_p_xpair_nmos_cc_w2000_f8_l130`, `ringed_n_gleft3000_mirror_pmos_r16_w2000_l130` | the inner cell's | the inner cell in a p-tap guard ring on VSS (`p`) or an n-well guard ring on VDD (`n`), strapped to the inner cell's own ring, with a gap only where the name asks (`g` side and width) |
 | tank pair | `tankpair_w4375_f24_l130_s5300` | `OUTP OUTN S VSS BP BN` | a common-centroid NMOS pair and a cap_cmim on each side, wired to OUTP and OUTN by `route_mirrored` about the pair's axis |
 | bank | `bank4` | `OUTP OUTN B0 B1 B2 B3 VDD VSS` | 15 design switch cells in one column on the tank's axis, bit k of 2^k cells centred on the middle row, an inverter a bit making NB, OUTP and OUTN on TopMetal1 spines drawn by `route_mirrored`; its xschem schematic `cells/bank4.sch` is drawn from the generator's netlist |
+| bank half | `bankhalf` | `OUTP OUTN B0 B1 B2 B3 VDD VSS` | one half of the tile's bank: 2 columns of 5 switch cells, bits 3 and 2 in unit cells, bit 1 in 2 half units and bit 0 in 2 quarter units, every bit point-symmetric about the middle row, with its own inverters; the tile places it twice, once mirrored (Floorplan of the VCO tile, The bank) |
 | accumulation varactor | `varacc_w2500_f10_l500` | `G W` | an nmos drawn in an n-well; in `signoff/varactor_acc.toml` only, where its LVS fails openly (design review R8) |
 
 The figures the sizing needs, at tt on the extracted netlists of `signoff run signoff/prims.toml` (2026-12-24):
