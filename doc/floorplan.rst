@@ -273,6 +273,11 @@ right half is the mirrored one, not the left as in the table above.
 ``bank4`` and the plan's 2 columns of 4 rows. The drawn cell is 7.27 um taller and 1.48 um wider than that,
 because of its fifth row and because the plan assumed columns 17.70 um apart. When the plan takes the drawn cell,
 the halves' bottoms move down by 7.27 um, and the varactors must move out by 1.48 um to keep the 2 um block gap.
+A hand calculation from the tap table above puts the weighted centre at code 15 and VTUNE 0.9 V about 1.7 um
+farther then (the bank's 664 fF 3.6 um lower and the varactor's 119 fF 1.5 um farther out, over the side's
+1486 fF), 66.2 um against the model's 65 um. That is 2 % apart, inside the 10 % at which the drawn leads send
+the inductor model and the sizing study back to be run again, so the model stands until the tile's leads are
+measured from its GDS.
 
 The leads
 ---------
