@@ -833,7 +833,7 @@ def main(argv=None):
                                      description="centroid, ring and well checks of primitive layouts; "
                                                  "wiring capacitance balance of the tank nets in extracted netlists")
     parser.add_argument("gds", nargs="*")
-    parser.add_argument("--no-record", action="store_true", help="skip the comparison with the generator's record")
+    parser.add_argument("--no-record", action="store_true", help="leave out the comparison with the generator's record")
     parser.add_argument("--balance", nargs="+", default=[], metavar="NETLIST",
                         help="extracted SPICE netlists whose two tank nets must carry equal wiring capacitance")
     parser.add_argument("--nets", nargs=2, default=list(TANK_NETS), metavar=("FIRST", "SECOND"),

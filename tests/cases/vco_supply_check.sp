@@ -1,5 +1,5 @@
 vco_supply_check the core current of the running VCO at code 0, tt, against its operating point
-* written by hand; the same sources as the supply bench's first state, held for 40 ns
+* hand-written; the same sources as the supply bench's first state, held for 40 ns
 .param supply = {vdd}
 
 Xdut vdd 0 outp outn vtune b0 b1 b2 b3 ibias vco
