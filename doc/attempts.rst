@@ -458,12 +458,12 @@ row names only what differs from that base.
    "h10, h4 with switch 11.5 um, coupling 16.5 um, varactor 58 um", 2.225, 4.716, 5.252, 26.1, 1.366, 0.052
 
 Every variant holds both stress rows, because the well on VTUNE and the divider remove the two causes. The
-pull-downs are what lift the overlap (g2 to g2pd), because a node whose bit turns on is taken low at once
-instead of through the divider. The tail at
-60 over 3 gains gm_rp but takes f_max under 5.2 GHz at fch, while 45 over 3 keeps both. h10 with the gates at
-0.12 VDD through a 100 kOhm divider (h12) was then run at all 20 points: every binding row held, but gm_rp was
-2.196 at ss, wcs, -40 C, 1.08 V, under the target of 2.2. The tail of 60 units of 9.75 um over 4 reference
-units, the same ratio of 15 with 30 % more width, raised it to 2.222 there and is attempt 7.
+pull-downs are what lift the overlap (g2 to g2pd), because a node whose bit turns on is taken low at once instead
+of through the divider. The tail at 60 over 3 gains gm_rp but takes f_max under 5.2 GHz at fch, while 45 over 3
+keeps both. h10 with the gates at 0.12 VDD through a 100 kOhm divider (h12) was then run at all 20 points: every
+binding row held, but gm_rp was 2.196 at ss, wcs, -40 C, 1.08 V, under the target of 2.2. The tail of 60 units of
+9.75 um over 4 reference units, the same ratio of 15 with 30 % more width, raised it to 2.222 there and is attempt
+7.
 
 Attempt 7 at the 20 points of the full form, with the primitives' extracted extras (``design/characterised.toml``
 of the 12 um switch cell and the varactor biased from VG) and the 65 um leads: ``python3 -m opaltank.study
@@ -513,11 +513,11 @@ reads 39 to 159 MHz/V, but at 1.08 V and at the slow corners the tail is in trio
 in attempt 6.
 
 On the schematic alone, without the extras, the short form holds every binding row (``signoff run
-signoff/vco.toml`` on the schematic, 2026-12-24, 409 s on 4 cores): gm_rp 2.251 at slow_cold_low, f_min
-4.610 GHz at slow_hot_low, f_max 5.452 GHz at fast_cold_high, overlap 34.2 % at slow_cold_low, steps 0.743 to
-1.350, swing 1.54 Vpp, current 1.74 mA at tt, gate oxide 1.364 V and junctions 0.050 V. The full form on the schematic alone misses the overlap at ss, wcs, -40 C, 1.32 V
-(13.84 % by ``signoff run signoff/vco_full.toml`` on the schematic, 2026-12-24, against 31.4 % with the
-extras): the extras' capacitance across each unit makes the code steps smaller against the fine
-range, so the bare schematic has the larger steps and the smaller overlap. Every other binding row and both
-stress rows hold there. The extracted tile carries the extras, and the row stays open in ``signoff/pending``
-until it is judged there.
+signoff/vco.toml`` on the schematic, 2026-12-24, 409 s on 4 cores): gm_rp 2.251 at slow_cold_low, f_min 4.610 GHz
+at slow_hot_low, f_max 5.452 GHz at fast_cold_high, overlap 34.2 % at slow_cold_low, steps 0.743 to 1.350, swing
+1.54 Vpp, current 1.74 mA at tt, gate oxide 1.364 V and junctions 0.050 V. The full form on the schematic alone
+misses the overlap at ss, wcs, -40 C, 1.32 V (13.84 % by ``signoff run signoff/vco_full.toml`` on the schematic,
+2026-12-24, against 31.4 % with the extras): the extras' capacitance across each unit makes the code steps smaller
+against the fine range, so the bare schematic has the larger steps and the smaller overlap. Every other binding
+row and both stress rows hold there. The extracted tile carries the extras, and the row stays open in
+``signoff/pending`` until it is judged there.

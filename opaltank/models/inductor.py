@@ -971,15 +971,22 @@ def _lead_report(geometry, leads):
         "| corner | temperature (C) | leads R_dc (ohm) | leads R_ac (ohm) | Q | Rp / 2 (ohm) |",
         "|---|---|---|---|---|---|",
     ]
+    return lines + _corner_rows(geometry, lambda *args: 2 * tile_lead_impedance(tile, *args).real, leads)
+
+
+def _corner_rows(geometry, resistance, leads=None):
+    """A table row a corner and temperature: the series R at DC and at 5 GHz from resistance(frequency, sheet
+    resistance, temperature), and the simulated Q and Rp / 2."""
+    rows = []
     for corner in CORNERS:
         rsheet = SHEET_RESISTANCE[corner]
         for temperature in (-40, 27, 125):
-            r_dc = 2 * tile_lead_impedance(tile, 0.0, rsheet, temperature).real
-            r_ac = 2 * tile_lead_impedance(tile, FREQUENCY, rsheet, temperature).real
+            r_dc = resistance(0.0, rsheet, temperature)
+            r_ac = resistance(FREQUENCY, rsheet, temperature)
             figures = simulate(geometry, corner=corner, temperature=temperature, leads=leads)
-            lines.append(f"| {corner} | {temperature} | {r_dc:.3f} | {r_ac:.3f} | {figures['q']:.2f} | "
-                         f"{figures['rp'] / 2:.0f} |")
-    return lines
+            rows.append(f"| {corner} | {temperature} | {r_dc:.3f} | {r_ac:.3f} | {figures['q']:.2f} | "
+                        f"{figures['rp'] / 2:.0f} |")
+    return rows
 
 
 def report(geometry, tile_leads=None):
@@ -1016,14 +1023,7 @@ def report(geometry, tile_leads=None):
         "| corner | temperature (C) | R_dc (ohm) | R_ac (ohm) | Q | Rp / 2 (ohm) |",
         "|---|---|---|---|---|---|",
     ]
-    for corner in CORNERS:
-        rsheet = SHEET_RESISTANCE[corner]
-        for temperature in (-40, 27, 125):
-            r_dc = series_impedance(values, 0.0, rsheet, temperature).real
-            r_ac = series_impedance(values, FREQUENCY, rsheet, temperature).real
-            figures = simulate(geometry, corner=corner, temperature=temperature)
-            lines.append(f"| {corner} | {temperature} | {r_dc:.3f} | {r_ac:.3f} | {figures['q']:.2f} | "
-                         f"{figures['rp'] / 2:.0f} |")
+    lines += _corner_rows(geometry, lambda *args: series_impedance(values, *args).real)
     if tile_leads is not None and tile_leads.present:
         lines += _lead_report(geometry, tile_leads)
     return "\n".join(lines)

@@ -7,7 +7,7 @@ import klayout.db as db
 
 from .. import pcells, route, tech
 from . import switch
-from .common import Device, Drawer, Record, check_finger, deck_header, layer_boxes, tap_ring
+from .common import Device, Drawer, Record, check_finger, deck_header, layer_boxes, one_finger, tap_ring
 from .switch import contact_pad
 
 NAME_PREFIX = "bank4"
@@ -160,12 +160,7 @@ def inverters(layout, sizes):
 
     rows = {}
     for kind, device in (("nmos", nmos), ("pmos", pmos)):
-        active = device.bbox_per_layer(draw.index("Activ"))
-        polys = layer_boxes(layout, device, "GatPoly")
-        strips = sorted(layer_boxes(layout, device, "Metal1"))
-        if len(polys) != 1 or len(strips) != 2:
-            raise RuntimeError(f"unexpected {kind} PCell: {len(polys)} gates, {len(strips)} contact columns")
-        gate = db.Box(*polys[0])
+        active, gate, strips = one_finger(layout, device, kind)
         rows[kind] = dict(device=device, active=active, gate=gate, strips=strips, x=-gate.center().x)
 
     # the gate pad between the rows keeps the least Metal1 space from both rows' strips, the n-well its own

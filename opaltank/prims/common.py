@@ -82,6 +82,16 @@ def layer_boxes(layout, cell, layer):
     return sorted(set((b.left, b.bottom, b.right, b.top) for b in boxes))
 
 
+def one_finger(layout, device, kind):
+    """Active box, gate box and the two sorted contact columns of a one-finger MOS PCell."""
+    active = device.bbox_per_layer(pcells.layer_index(layout, "Activ"))
+    polys = layer_boxes(layout, device, "GatPoly")
+    strips = sorted(layer_boxes(layout, device, "Metal1"))
+    if len(polys) != 1 or len(strips) != 2:
+        raise RuntimeError(f"unexpected {kind} PCell: {len(polys)} gates, {len(strips)} contact columns")
+    return active, db.Box(*polys[0]), strips
+
+
 def tap_ring(drawer, inner, kind, width_nm):
     """A closed ring of ptap1 (VSS) or ntap1 (VDD) around the box inner; returns its outer box."""
     layout = drawer.layout

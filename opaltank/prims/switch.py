@@ -6,7 +6,7 @@ import klayout.db as db
 
 from .. import pcells, route, tech
 from . import mim
-from .common import Device, Drawer, Record, check_finger, deck_header, layer_boxes, tap_ring
+from .common import Device, Drawer, Record, check_finger, deck_header, layer_boxes, one_finger, tap_ring
 
 NAME_PREFIX = "swcell_"
 DESIGN = Path(__file__).resolve().parents[2] / "design" / "vco.toml"
@@ -184,12 +184,7 @@ def draw(layout, side=5.1, width=10.0, fingers=4, length=0.13, name=None):
 
     # switch fingers stacked up the axis, each one PCell finger with its gate centred on x = 0
     finger = pcells.device(layout, "nmos", w=tech.um(tech.nm(width) // fingers), l=length, ng=1)
-    active = finger.bbox_per_layer(draw.index("Activ"))
-    polys = layer_boxes(layout, finger, "GatPoly")
-    strips = sorted(layer_boxes(layout, finger, "Metal1"))
-    if len(polys) != 1 or len(strips) != 2:
-        raise RuntimeError(f"unexpected nmos PCell: {len(polys)} gates, {len(strips)} contact columns")
-    gate = db.Box(*polys[0])
+    active, gate, strips = one_finger(layout, finger, "nmos")
     centre = gate.center().x
     step = active.height() + tech.rule_nm("Act_b")
     for index in range(fingers):
@@ -270,13 +265,9 @@ def draw(layout, side=5.1, width=10.0, fingers=4, length=0.13, name=None):
     # below and source row above, clear of the column and of the divider
     down = pcells.device(layout, "nmos", w=pulldown["width"], l=pulldown["length"], ng=1)
     turn = db.Trans(db.Trans.R90, 0, 0)
-    down_active = down.bbox_per_layer(draw.index("Activ")).transformed(turn)
-    down_polys = layer_boxes(layout, down, "GatPoly")
-    down_rows = sorted((db.Box(*b).transformed(turn) for b in layer_boxes(layout, down, "Metal1")),
-                       key=lambda b: b.bottom)
-    if len(down_polys) != 1 or len(down_rows) != 2:
-        raise RuntimeError(f"unexpected nmos PCell: {len(down_polys)} gates, {len(down_rows)} contact columns")
-    down_gate = db.Box(*down_polys[0]).transformed(turn)
+    down_active, down_gate, down_strips = one_finger(layout, down, "nmos")
+    down_active, down_gate = down_active.transformed(turn), down_gate.transformed(turn)
+    down_rows = sorted((db.Box(*b).transformed(turn) for b in down_strips), key=lambda b: b.bottom)
 
     # gate column and its contact on the axis above the fingers, on the pull-downs' gate line
     cont = tech.rule_nm("Cnt_a")
