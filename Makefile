@@ -26,6 +26,8 @@ $(VENV)/.installed: $(PYTHON) pyproject.toml
 gds: setup
 	$(PYTHON) -m opaltank.build signoff/prims.toml
 	$(PYTHON) -m opaltank.build signoff/varactor_acc.toml
+	$(PYTHON) -m opaltank.tile --out build/tile/vco.gds
+	$(PYTHON) -m opaltank.fill build/tile/vco.gds build/gds/vco.gds
 
 decks: setup
 	$(PYTHON) -m opaltank.decks signoff/prims.toml signoff/varactor_acc.toml

@@ -521,3 +521,66 @@ misses the overlap at ss, wcs, -40 C, 1.32 V (13.84 % by ``signoff run signoff/v
 against the fine range, so the bare schematic has the larger steps and the smaller overlap. Every other binding
 row and both stress rows hold there. The extracted tile carries the extras, and the row stays open in
 ``signoff/pending`` until it is judged there.
+
+The VCO's schematic now draws the bank as the tile places it: two ``bankhalf`` cells, the right one with its
+OUTP and OUTN exchanged (Floorplan of the VCO tile). Bit k is no longer 2^k merged units behind one inverter.
+Each half has its own inverter for each bit, so every bit has two, and every switch cell has its own divider and
+pull-downs. Bits 3 and 2 are 8 and 4 full units, bit 1 is four half units and bit 0 four quarter units, so the
+netlist compares device for device with the layout. The short form on this schematic (``signoff run
+signoff/vco.toml`` on the schematic, 2026-12-24, 1303 s for the spec check on 4 cores) against the run above:
+
+.. csv-table::
+   :header: row, limit, merged units, drawn halves, point
+
+   gm_rp, at least 2, 2.251, 2.249, slow_cold_low
+   f_min (GHz), at most 4.8, 4.610, 4.608, slow_hot_low
+   f_max (GHz), at least 5.2, 5.452, 5.438, fast_cold_high
+   overlap (%), at least 20, 34.24, 11.07, slow_cold_low
+   step min, at least 0.5, 0.743, 0.667, slow_cold_low
+   step max, at most 1.5, 1.350, 1.475, slow_cold_low
+   swing (V), at least 0.6, 1.542, 1.541, slow_hot_low
+   current at tt (mA), at most 4, 1.736, 1.820, tt
+   current (mA), at most 5, 1.884, 2.007, fast_hot_low
+   start-up (ns), at most 100, 10.36, 10.37, slow_cold_low
+   coil temperature (%), at least 15, 18.85, 18.85, fast_cold_high
+   gate oxide (V), at most 1.65, 1.364, 1.363, fast_cold_high
+   junction (V), at most 0.3, 0.0502, 0.0495, fast_cold_high
+
+The overlap no longer held on the schematic. It fell from 34.2 % to 11.1 % at slow_cold_low, and both step ratios
+moved towards their limits. The cause is the small units. A switch cell's pull-downs and divider do not shrink with
+its MIM and switch, so the half and quarter units carry more off capacitance for their size (Coff over Con of 0.196,
+0.253 and 0.324 for the full, half and quarter units) and give 6.4 % and 14.2 % less than their share of the full
+unit's step. These figures come from the switch cells' testbench run at tt on the three cells' schematics by a
+scratch script, 2026-12-24. Bits 0 and 1 were therefore light against bits 2 and 3, and the step from code 3 to code
+4 was the largest (113 MHz at slow_cold_low and VTUNE 0.3 V against 91 MHz from code 0 to code 1). The current rose
+by 0.08 mA at tt and 0.12 mA at fast_hot_low, mostly because 40 dividers instead of 30 conduct at code 0.
+
+The half and quarter units' MIMs were then sized up until each unit's step is its share of the full unit's, at tt and
+at ss, -40 C, 1.08 V: 3.845 um for the half unit and 2.805 um for the quarter unit, in ``design/vco.toml`` as
+``half_side`` and ``quarter_side`` (Floorplan of the VCO tile, The bank, gives the sweep). The short form on that
+schematic, run with the layout set aside (``signoff run`` of ``signoff/vco.toml`` with ``layout = ""``, 2026-12-24,
+1144 s for the spec check on 4 cores):
+
+.. csv-table::
+   :header: row, limit, merged units, drawn halves, resized small units, point
+
+   gm_rp, at least 2, 2.251, 2.249, 2.230, slow_cold_low
+   f_min (GHz), at most 4.8, 4.610, 4.608, 4.593, slow_hot_low
+   f_max (GHz), at least 5.2, 5.452, 5.438, 5.437, fast_cold_high
+   overlap (%), at least 20, 34.24, 11.07, 34.67, slow_cold_low
+   step min, at least 0.5, 0.743, 0.667, 0.750, slow_cold_low
+   step max, at most 1.5, 1.350, 1.475, 1.330, slow_cold_low
+   swing (V), at least 0.6, 1.542, 1.541, 1.534, slow_hot_low
+   current at tt (mA), at most 4, 1.736, 1.820, 1.819, tt
+   current (mA), at most 5, 1.884, 2.007, 2.006, fast_hot_low
+   start-up (ns), at most 100, 10.36, 10.37, 10.40, slow_cold_low
+   coil temperature (%), at least 15, 18.85, 18.85, 18.85, fast_cold_high
+   gate oxide (V), at most 1.65, 1.364, 1.363, 1.362, fast_cold_high
+   junction (V), at most 0.3, 0.0502, 0.0495, 0.0491, fast_cold_high
+
+Every row holds again, the overlap at 34.7 % and both step ratios back inside their limits. The larger small
+units add 4.9 fF across the tank at code 15 and 0.4 fF at code 0 (the sweep's figures at tt), and f_min falls by
+15 MHz and gm_rp by 0.019. Pushing
+(stretch) reads 160 to 690 MHz/V. The tile is drawn with these units (Layout of the VCO tile). With its layout in
+``signoff/vco.toml``, signoff judges the rows only on the tile's extracted netlist, which is the next step, so these
+figures stand in ``signoff/pending`` as the schematic's.

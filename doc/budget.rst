@@ -53,7 +53,9 @@ run is planned at 4 s, the bank's at 12 s from its 9 s at tt, against 14 s at mo
 run of commit 7367780) and the five planted faults of that time 38 s; ``make rules`` 3 s, ``make check`` 10 s on
 73 cells and ``make balance`` 13 s; ``signoff run signoff/varactor_acc.toml`` on 2 cores 8 s; the planted fault
 of ``signoff/vco.toml`` 16 s; the set-up (a new venv with no pip cache) 20 s; ``make characterised`` 1 s.
-``signoff/cp.toml`` has no bench yet. A whole ``.ci/run`` of commit 7367780 on a clean clone, held to 2 cores
+``signoff/cp.toml`` has no bench yet. The VCO tile (Layout of the VCO tile, Times), 2026-12-24: drawn in 3.0 s
+and filled in 4.9 s, ``make check`` 4.1 s and ``make rules`` 0.3 s on it, and in ``signoff run signoff/vco.toml``
+its DRC on the kit's full deck with density on 20 s and its LVS 29 s. A whole ``.ci/run`` of commit 7367780 on a clean clone, held to 2 cores
 with taskset, passed in 876 s while other runs shared the machine.
 
 The CI machine is taken to be half as fast a core as this one, so every measured time is doubled. The bench runs
@@ -95,10 +97,15 @@ Plan
    make balance (three extractions),0.25
    varactor_acc DRC LVS and extraction of 5 cells,0.15
    vco fault nmos_quarter (the op bench at 5 corners),0.3
+   VCO tile drawn and filled (make gds),0.15
+   make check and make rules on the VCO tile,0.1
+   vco DRC with density and LVS of the tile,0.85
    cp (no bench yet),0.1
    make characterised,0.05
 
-With these figures the plan is 42.0 minutes (``python3 -m opaltank.budget``): each tune run 3.3 minutes, supply
-3.5, startup 2.2, stress 1.2 and op 0.17 at the slowdown, well under 10. The benches still to come (the steps
+With these figures the plan is 44.2 minutes (``python3 -m opaltank.budget``): each tune run 3.3 minutes, supply
+3.5, startup 2.2, stress 1.2 and op 0.17 at the slowdown, well under 10. Now that the VCO has a layout, its
+benches give no value until its own extracted netlist is built, and CI spends a minute or so on them; the plan
+keeps their schematic times, which the extracted runs will exceed. The benches still to come (the steps
 bench's 10 mismatch samples, phase noise, the charge pump's benches and the extracted VCO, which ran about 2.4
 times as slow as the schematic in a probe) must fit in the remaining minutes, or shorten the benches above.

@@ -415,7 +415,12 @@ as they were read.
        about 0.6 VDD (0.358 V at ss, bcs, 125 C, 1.08 V, dipping to -17 mV in oscillation).
      - None yet. The rows hold with the sag (junction at most 0.057 V at the 20 points). Scaling the inverter's
        PMOS with its bit's load needs bank4's generator to draw an inverter a bit at its own size.
-     - The stress bench at the 20 points (Sizing attempts of the VCO, attempt 7).
+     - The stress bench at the 20 points (Sizing attempts of the VCO, attempt 7). With the schematic's bank
+       drawn as the tile's two halves, each inverter feeds 8 of bit 3's dividers, and the mean of X3's nodes at
+       code 0 on the short form's stress bench is 0.51 to 0.56 VDD, at least 0.553 V at fast_hot_low
+       (``signoff run signoff/vco.toml`` on the schematic, 2026-12-24), against 0.43 to 0.52 VDD and 0.459 V
+       for one inverter on the same bench (``python3 -m opaltank.study --benches stress --jobs 4 --out
+       /tmp/schem_oldstudy`` on the previous schematic, 2026-12-24).
    * - V5
      - In a run from the operating point the tank's common mode falls as the swing grows and pulls VG down
        9 to 14 mV through the coupling caps; VG recovered with about 90 ns at slow_cold_low, so the tune bench

@@ -1,13 +1,14 @@
 Floorplan of the VCO tile
 =========================
 
-The tile holds the coil and, below its port edge, the core, the bank, the two varactors and the tail mirror at
-the sizes of ``design/vco.toml``. The core sits on the tile's axis right under the coil's ports, the bank is split
-into two halves beside it and the varactors lie outside the bank, so that the leads from the coil's ports to the
-tank's taps stay short. Every block is mirror-symmetric about the axis with OUTP and OUTN exchanged. The
-coordinates below are written by ``python3 -m opaltank.floorplan`` (2026-12-24), which builds each block with its
-generator, places it and checks the plan, and ``tests/test_floorplan.py`` holds this document's tables to that
-output.
+The tile holds the coil and, below its port edge, the core, the bank, the two varactors and the tail mirror at the
+sizes of ``design/vco.toml``. The core sits on the tile's axis right under the coil's ports, the bank is split into
+two halves beside it and the varactors lie outside the bank, so that the leads from the coil's ports to the tank's
+taps stay short. Every tank block is mirror-symmetric about the axis with OUTP and OUTN exchanged; the varactors'
+bias, which carries no tank current, stands apart on the left. The tile drawn to this plan is described in Layout of
+the VCO tile. The coordinates below are written by ``python3 -m opaltank.floorplan`` (2026-12-24), which builds each
+block with its generator, places it and checks the plan, and ``tests/test_floorplan.py`` holds this document's
+tables to that output.
 
 Coordinates
 -----------
@@ -57,58 +58,65 @@ mirrored is drawn mirrored about its own vertical axis.
      - -41.58
      - yes
    * - bank, left half
-     - ``bank4``
-     - -56.89
-     - -99.13
-     - -22.09
-     - -3.00
-     - yes
-   * - bank, right half
-     - ``bank4``
-     - 22.09
-     - -99.13
-     - 56.89
-     - -3.00
+     - ``bankhalf``
+     - -58.73
+     - -106.50
+     - -22.45
+     - -3.10
      - no
+   * - bank, right half
+     - ``bankhalf``
+     - 22.45
+     - -106.50
+     - 58.73
+     - -3.10
+     - yes
    * - varactor, OUTP
      - ``varpmos_w2900_f20_l250_c16500``
-     - -83.70
-     - -47.33
-     - -58.89
-     - -3.00
+     - -85.65
+     - -47.42
+     - -60.84
+     - -3.09
      - yes
    * - varactor, OUTN
      - ``varpmos_w2900_f20_l250_c16500``
-     - 58.89
-     - -47.33
-     - 83.70
-     - -3.00
+     - 60.84
+     - -47.42
+     - 85.65
+     - -3.09
      - no
    * - tail mirror
      - ``ringed_n_mirror_pmos_r60_k4_w4875_l300``
      - -51.86
-     - -124.24
+     - -131.62
      - 51.86
-     - -101.13
+     - -108.50
+     - no
+   * - varactor bias
+     - ``tunebias``
+     - -125.65
+     - -133.85
+     - -95.85
+     - -58.85
      - no
    * - p-tap ring, outer edge
      - 
-     - -85.70
-     - -126.24
-     - 85.70
+     - -87.65
+     - -151.83
+     - 87.65
      - -1.00
      - 
    * - p-tap ring, inner edge
      - 
-     - -84.70
-     - -125.24
-     - 84.70
+     - -86.65
+     - -150.83
+     - 86.65
      - -2.00
      - 
    * - tile
      - 
      - -140.12
-     - -127.24
+     - -152.83
      - 140.12
      - 280.24
      - 
@@ -116,17 +124,16 @@ mirrored is drawn mirrored about its own vertical axis.
 The core's two pairs are stacked on the axis, the PMOS pair nearest the ports because it carries the larger share
 of the core's capacitance. Each pair is drawn by ``opaltank/prims/pairs.py`` in its own ring and placed mirrored,
 because the generator puts OUTP's strap right of the pair's axis while LA, which carries OUTP, is on the left.
-Its tank routes rise to TopMetal1 by ``route_mirrored``, as the tank pair's do. The PMOS pair's sources reach the
-tail mirror through a TAIL route of about 40 um on Metal4 beside the NMOS pair. The bank halves and the varactors
-have their tops level with the PMOS pair's, 3 um below the coil, and the tail mirror is centred on the axis 2 um
-below the NMOS pair.
+The bank halves and the varactors have their tops level with the PMOS pair's, about 3 um below the coil, and the
+tail mirror is centred on the axis 2 um below the lowest of them. Below the mirror a routing channel holds one
+Metal4 bus a net, 2 um apart, in the order VSS, VDD, B3, B2, B1, B0, VTUNE and VG from the top. The varactors' bias
+(``tunebias``: the VG divider of two rhigh 2 um wide, 32.35 and 4.41 um long, its 10 um cap_cmim and VTUNE's 26 um
+decoupling cap_cmim) stands outside the ring on the left, 8 um clear of it for its four lines down to the
+channel, with its foot level with the channel's top.
 
-Blocks are 2 um apart, more than the 1.80 um of NW.b1 between wells on different nets.
-
-The varactors' gate-bias divider (two rhigh 2 um wide, 32.35 and 4.41 um long), its 10 um cap_cmim and VTUNE's
-26 um decoupling cap_cmim have no generator cell yet, so the plan does not place them. They carry no tank
-current and go in the free corners below the coil's chamfers, the decoupling cap nearest the varactors' VTUNE
-pins.
+Blocks are 2 um apart, more than the 1.80 um of NW.b1 between wells on different nets. Every block's origin lies
+on the 0.41 um pitch of the Metal2 to Metal5 tracks, so that the router's wires meet the blocks' pins on tracks;
+the pairs and the mirror, centred on the axis, are the exception, and their routes start from via stacks.
 
 The coil's keep-out
 -------------------
@@ -143,36 +150,22 @@ Guard rings and substrate taps
 ------------------------------
 
 Every block brings its own rings: each pair and the tail mirror their ringed cell (a p-tap ring on VSS round the
-NMOS pair, n-well rings on VDD round the PMOS pair and the mirror), each bank switch cell its tap rings, joined
-along its column by the bank's VSS straps, and each varactor an n-well ring on VDD round its PMOS and a p-tap
-ring on VSS round its bias resistor. The tile adds a p-tap ring on VSS, 1 um wide and 1 um outside the blocks,
-whose top runs from y = -1 to -2 between the coil and the blocks. No tap lies inside the octagon, whose PWell:block
-leaves no p-well to tie. The leads and the bank's TopMetal2 bridges cross the ring's top. The tile's corners
-beside the ring, below the coil's chamfers, are free for supply decoupling.
+NMOS pair, n-well rings round the PMOS pair and the mirror), each bank switch cell its tap rings, joined along its
+column by the bank's VSS straps, each varactor a p-tap ring on VSS round its bias resistor, and the bias cell a
+p-tap ring round its two resistors. The PMOS pair's ringed cell joins its guard ring to the pair's own well taps;
+in the tile both sit on TAIL, the pairs' bulk in the schematic. The tile adds a p-tap ring on VSS, 1 um wide and
+1 um outside the blocks and the channel, whose top runs from y = -1 to -2 between the coil and the blocks. No tap
+lies inside the octagon, whose PWell:block leaves no p-well to tie. The leads and the bank's and varactors'
+TopMetal2 bridges cross the ring's top.
 
 The bank
 --------
 
-``opaltank/prims/bank4.py`` draws the bank today as one column of 15 switch cells on the tank's axis,
-17.10 x 278.55 um with the bit inverters at its foot, with a TopMetal1 spine for each tank net. On the axis that
-column would sit below the core, with the capacitance-weighted centre of its taps some 200 um from the ports. The plan splits it into two halves
-of 2 columns and 4 rows, one on each side of the core, and the generator must change as follows:
-
-- Each half holds 4 cells of bit 3, 2 of bit 2 and 1 of bit 1, and bit 0 becomes one half unit in each half: a
-  switch cell of half the MIM area (3.745 um square for the 5.3 um unit) with half the switch (6 um in 2
-  fingers). Every bit's centroid stays on the half's centre.
-- In both columns of a half, the plates of the half's own side face the axis (OUTP in the left half, OUTN in the
-  right). Each column keeps its two TopMetal1 spines, and the spines that do not face their own lead join it
-  through TopMetal2 bridges across the spines and strips between.
-- The control buses B0 to B3 and VDD run on Metal3 to the bottom of each half and join under the tail.
-- The right half is the left half's mirror image with OUTP and OUTN exchanged.
-
-Each half is reserved 96.13 um in height, 20 % more than the 80.11 um that 4 rows and the inverters take at
-today's 18.04 um pitch, for the half units and the bridges, and the taps are placed at the centre of the half. The bank's bench and the tank-net balance check must take the
-two halves and the half unit once they are drawn.
-
-The halves are now drawn by ``opaltank/prims/bankhalf.py`` as the cell ``bankhalf``, which measures
-36.28 x 103.40 um as built by ``python3 -m opaltank.build signoff/prims.toml bankhalf`` (2026-12-24). The cell is
+``opaltank/prims/bank4.py`` draws the bank as one column of 15 switch cells, 17.10 x 278.55 um. On the axis that
+column would sit below the core, with the capacitance-weighted centre of its taps some 200 um from the ports, so
+the tile splits the bank into two halves, one on each side of the core. The halves are drawn by
+``opaltank/prims/bankhalf.py`` as the cell ``bankhalf``, which measures 36.28 x 103.40 um as built by ``python3 -m
+opaltank.build signoff/prims.toml bankhalf`` (2026-12-24). The cell is
 the left half, with 2 columns of 5 switch cells. The table gives the bit of each cell, rows counted from the
 bottom and the outer column first.
 
@@ -215,19 +208,62 @@ units and the two halves of the tile hold the bank's 15.
      - 12 um in 4 fingers
      - 4, 2
    * - 1
-     - ``swcell_s3745_w6000_f2_l130``
-     - 3.745 um
+     - ``swcell_s3845_w6000_f2_l130``
+     - 3.845 um
      - 6 um in 2 fingers
      - 2
    * - 0
-     - ``swcell_s2650_w3000_f2_l130``
-     - 2.65 um
+     - ``swcell_s2805_w3000_f2_l130``
+     - 2.805 um
      - 3 um in 2 fingers
      - 2
 
-The half unit's side is the unit's over the square root of 2 and the quarter unit's is half the unit's, both
-rounded down to the 5 nm grid. The switch generator takes an even number of fingers and at least 2, so the
-quarter unit's 3 um switch is drawn in 2 fingers of 1.5 um rather than in one finger of the unit's 3 um.
+Each smaller unit keeps a whole unit's divider and pull-downs on its switch nodes, so at half or a quarter of the
+unit's MIM area its off capacitance is larger for its size and its step falls short of its share: 6.4 % for the half
+unit at 3.745 um and 14.2 % for the quarter unit at 2.65 um. The sides come from ``half_side`` and ``quarter_side``
+of ``design/vco.toml`` [bank], chosen from a sweep of sides in steps of 50 nm as those at which each step is its
+share of the unit's. The table gives the runs of the switch cell's bench (``switch.bench``, the deck of the prims
+row swcell_rf) on the cells' schematics at tt and at ss, -40 C, 1.08 V, from a scratch script that is not kept in
+the project (2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - step at tt (fF)
+     - against its share
+     - step at ss, -40 C, 1.08 V (fF)
+     - against its share
+   * - unit, 5.3 um
+     - 17.26
+     - 1
+     - 19.23
+     - 1
+   * - half, 3.745 um
+     - 8.08
+     - 0.936
+     - 9.04
+     - 0.941
+   * - half, 3.845 um
+     - 8.62
+     - 0.999
+     - 9.64
+     - 1.003
+   * - quarter, 2.65 um
+     - 3.70
+     - 0.858
+     - 4.17
+     - 0.868
+   * - quarter, 2.805 um
+     - 4.28
+     - 0.993
+     - 4.82
+     - 1.003
+
+A step is the cell's on capacitance less its off capacitance across OUTP and OUTN at 5 GHz. Without ``half_side``
+and ``quarter_side`` the generator takes the unit's side over the square root of 2 and half of it, rounded down to
+the 5 nm grid. The switch generator takes an even number of fingers and at least 2, so the quarter unit's 3 um
+switch is drawn in 2 fingers of 1.5 um rather than in one finger of the unit's 3 um.
 
 The MIMs of every cell are centred on their row's line, and the rows' lines are point-symmetric about the middle
 row's, so every bit's centroid is the centre of the middle row. ``python3 -m opaltank.check
@@ -237,11 +273,12 @@ stands 17.425 um from its neighbours', so that the unit cells keep their gates o
 quarter units' gates then fall between tracks, and their B and NB landings are stretched down on Metal2 to the
 track below.
 
-The switch cells are turned so that their OUTP plates face the tile's axis on the right. The columns stand
-19.68 um apart on TopMetal1 tracks, each with its two TopMetal1 spines on the unit's plates. The smaller units'
-plates are widened on TopMetal1 to reach the spines. The OUTP bridge joins the outer OUTP spine to the inner one
-over the inner OUTN spine. The OUTN bridge joins both OUTN spines and runs on over the inner OUTP spine to the
-cell's right edge, where the tile's bridge to the OUTN lead lands. The bridges lie halfway between the lines of
+The switch cells are turned so that their OUTP plates face the tile's axis on the right. The columns stand 19.68 um
+apart on TopMetal1 tracks, each with its two TopMetal1 spines on the unit's plates. The smaller units' plates are
+widened on TopMetal1 to reach the spines. Where a spine's edge would pass within the 0.60 um of MIM.e of a smaller
+unit's MIM, the TopMetal1 covers that MIM and 0.60 um round it. The OUTP bridge joins the outer OUTP spine to the
+inner one over the inner OUTN spine. The OUTN bridge joins both OUTN spines and runs on over the inner OUTP spine to
+the cell's right edge, where the tile's bridge to the OUTN lead lands. The bridges lie halfway between the lines of
 rows 2 and 3, because at the middle row their TopMetal1 landings would come within the 0.60 um of MIM.e of the
 quarter units' MIMs. The inverters sit under the inner column, so the cell has the ports of ``bank4`` in the same
 order. The right half is the same cell placed mirrored, with its OUTP port on the tile's OUTN, so in the tile the
@@ -269,15 +306,6 @@ right half is the mirrored one, not the left as in the table above.
      - Metal1
      - the inverters' p-tap ring
 
-``python3 -m opaltank.floorplan`` (2026-12-24) still reserves each half 34.80 x 96.13 um from the pitch of
-``bank4`` and the plan's 2 columns of 4 rows. The drawn cell is 7.27 um taller and 1.48 um wider than that,
-because of its fifth row and because the plan assumed columns 17.70 um apart. When the plan takes the drawn cell,
-the halves' bottoms move down by 7.27 um, and the varactors must move out by 1.48 um to keep the 2 um block gap.
-A hand calculation from the tap table above puts the weighted centre at code 15 and VTUNE 0.9 V about 1.7 um
-farther then (the bank's 664 fF 3.6 um lower and the varactor's 119 fF 1.5 um farther out, over the side's
-1486 fF), 66.2 um against the model's 65 um. That is 2 % apart, inside the 10 % at which the drawn leads send
-the inductor model and the sizing study back to be run again, so the model stands until the tile's leads are
-measured from its GDS.
 
 The leads
 ---------
@@ -327,42 +355,42 @@ capacitance, 703 fF, split between the pairs by gate width.
      - 280.5
      - 280.5
      - 280.5
-   * - bank, left half, column 1
-     - -25.59
-     - -51.06
-     - 69.6
-     - 49.5
-     - 49.5
-     - 166.0
-     - 166.0
-   * - bank, right half, column 1
-     - 35.69
-     - -51.06
-     - 93.8
-     - 49.5
-     - 49.5
-     - 166.0
-     - 166.0
    * - bank, left half, column 2
-     - -43.29
-     - -51.06
-     - 87.3
+     - -26.07
+     - -47.31
+     - 66.3
      - 49.5
      - 49.5
      - 166.0
      - 166.0
    * - bank, right half, column 2
-     - 53.39
-     - -51.06
-     - 111.5
+     - 35.44
+     - -47.31
+     - 89.8
+     - 49.5
+     - 49.5
+     - 166.0
+     - 166.0
+   * - bank, left half, column 1
+     - -45.75
+     - -47.31
+     - 86.0
+     - 49.5
+     - 49.5
+     - 166.0
+     - 166.0
+   * - bank, right half, column 1
+     - 55.12
+     - -47.31
+     - 109.5
      - 49.5
      - 49.5
      - 166.0
      - 166.0
    * - varactor, OUTP
-     - -68.14
-     - -11.85
-     - 72.9
+     - -70.09
+     - -11.94
+     - 75.0
      - 67.3
      - 119.4
      - 67.3
@@ -371,20 +399,21 @@ capacitance, 703 fF, split between the pairs by gate width.
      - 
      - 
      - 
-     - 51.5 um
-     - 52.6 um
-     - 64.2 um
-     - 64.5 um
+     - 51.1 um
+     - 52.3 um
+     - 63.1 um
+     - 63.5 um
 
 The lead in the model is one lumped strip a side, as long as the path to the capacitance-weighted centre of the
-taps, taken at the state where that centre is farthest: 64.5 um at code 15 and VTUNE 0.9 V, which
-``design/vco.toml`` rounds up to 65 um. To first order, an inductance L in series with a tap of capacitance C
-makes the tap look like C (1 + w^2 L C), and a series resistance loses power as the square of the tap's current.
-Where taps share a segment, its inductance and resistance act on the square of the current it carries, so the
-lumped lead that shifts the frequency and the loss as the drawn leads do is the sum of each segment's length times
-the square of its share of the tank current. No segment carries more than the whole current, so the
-capacitance-weighted centre bounds that sum from above. The bank's bridges are not coupled to the other tank net
-as the strips are, so on those segments the bound is less firm.
+taps, taken at the state where that centre is farthest. The first plan put it at 64.5 um at code 15 and VTUNE 0.9 V,
+which ``design/vco.toml`` rounds up to 65 um. With the drawn bank halves the plan's centre is 63.5 um, and the paths
+as the tile draws them measure 65.0 um (Layout of the VCO tile, The leads as drawn), so the model stands. To first
+order, an inductance L in series with a tap of capacitance C makes the tap look like C (1 + w^2 L C), and a series
+resistance loses power as the square of the tap's current. Where taps share a segment, its inductance and resistance
+act on the square of the current it carries, so the lumped lead that shifts the frequency and the loss as the drawn
+leads do is the sum of each segment's length times the square of its share of the tank current. No segment carries
+more than the whole current, so the capacitance-weighted centre bounds that sum from above. The bank's bridges are
+not coupled to the other tank net as the strips are, so on those segments the bound is less firm.
 
 ``opaltank/models/inductor.py`` writes each lead into ``opaltank/models/inductor2.lib`` in series with LA or LB,
 ahead of the cell's own port leads. The model's figures of the leads at tt and 27 C, from ``python3 -m
@@ -441,72 +470,73 @@ the axis under the tail mirror.
      - right
      - top
    * - VTUNE
-     - Metal2
-     - -86.00
-     - -127.24
-     - -84.00
-     - -125.24
+     - Metal3
+     - -76.00
+     - -152.83
+     - -74.00
+     - -150.83
    * - B3
      - Metal3
      - -66.00
-     - -127.24
+     - -152.83
      - -64.00
-     - -125.24
+     - -150.83
    * - B2
      - Metal3
      - -56.00
-     - -127.24
+     - -152.83
      - -54.00
-     - -125.24
+     - -150.83
    * - B1
      - Metal3
      - -46.00
-     - -127.24
+     - -152.83
      - -44.00
-     - -125.24
+     - -150.83
    * - B0
      - Metal3
-     - -36.00
-     - -127.24
-     - -34.00
-     - -125.24
+     - -41.00
+     - -152.83
+     - -39.00
+     - -150.83
    * - OUTP
      - TopMetal1
      - -16.00
-     - -127.24
+     - -152.83
      - -14.00
-     - -125.24
+     - -150.83
    * - IBIAS
-     - Metal2
+     - Metal3
      - -1.00
-     - -127.24
+     - -152.83
      - 1.00
-     - -125.24
+     - -150.83
    * - OUTN
      - TopMetal1
      - 14.00
-     - -127.24
+     - -152.83
      - 16.00
-     - -125.24
+     - -150.83
    * - VSS
      - Metal3
-     - 39.00
-     - -127.24
-     - 41.00
-     - -125.24
+     - 44.00
+     - -152.83
+     - 46.00
+     - -150.83
    * - VDD
      - Metal3
      - 54.00
-     - -127.24
+     - -152.83
      - 56.00
-     - -125.24
+     - -150.83
 
 Area
 ----
 
-The tile is 280.24 x 407.48 um, 114192 um2, against the 80000 um2 of the stretch row area. The coil's octagon
-alone spans 280.24 x 280.24 um, 78534 um2, so with this coil the row can't be met whatever the placement below
-it.
+The plan's tile is 280.24 x 433.07 um, 121364 um2, against the 80000 um2 of the stretch row area. The coil's
+octagon alone spans 280.24 x 280.24 um, 78534 um2, so with this coil the row can't be met whatever the placement
+below it. The finished tile adds a fill border of 200 um on its three sides away from the pins (Layout of the
+VCO tile, Fill and density), which makes it 680.24 x 633.07 um, 430640 um2.
 
 What the leads cost
 -------------------

@@ -8,7 +8,7 @@ import tomllib
 from pathlib import Path
 
 from . import build, prims, spice, tech, vco
-from .prims import switch, varactor
+from .prims import bankhalf, switch, varactor
 
 SIGNOFF = Path("build/signoff/prims/spec")
 OUT = Path("design/characterised.toml")
@@ -134,24 +134,33 @@ def write(design_path=vco.DESIGN, folder=SIGNOFF, out=OUT):
     return Path(out)
 
 
-def overlay(netlist_text, figures, bits=4):
+def overlay(netlist_text, figures):
     """The VCO netlist with the extracted extras as capacitors, for the sizing study only: each stands for wiring
-    the schematic does not draw and never enters a signed-off netlist."""
+    the schematic does not draw and never enters a signed-off netlist. The extras were measured on the full unit,
+    so every switch cell of the bank takes them scaled by its share of the unit's capacitance (a half unit half,
+    a quarter unit a quarter)."""
     extra = figures["switch_cell"]
     lines = ["* extracted extras of the primitives (python3 -m opaltank.characterised), for the study only"]
-    for bit in range(bits):
-        for index in range(2 ** bit):
-            for side, tank, node in (("p", "OUTP", f"X{bit}"), ("n", "OUTN", f"Y{bit}")):
-                if extra["mim_extra_ff"] > 0:
-                    lines.append(f"Cmim{side}{bit}_{index} {tank} {node} {extra['mim_extra_ff']:.4g}f")
-            if extra["across_extra_ff"] > 0:
-                lines.append(f"Cacross{bit}_{index} X{bit} Y{bit} {extra['across_extra_ff']:.4g}f")
+    for cell in vco.bank_cells():
+        share = bankhalf.SHARES[cell["kind"]]
+        suffix = cell["suffix"]
+        for side, tank, node in (("p", cell["OUTP"], cell["X"]), ("n", cell["OUTN"], cell["Y"])):
+            if extra["mim_extra_ff"] > 0:
+                lines.append(f"Cmim{side}{suffix} {tank} {node} {share * extra['mim_extra_ff']:.4g}f")
+        if extra["across_extra_ff"] > 0:
+            lines.append(f"Cacross{suffix} {cell['X']} {cell['Y']} {share * extra['across_extra_ff']:.4g}f")
     tank_extra = figures["varactor"]["tank_extra_ff"]
     if tank_extra > 0:
         lines += [f"Cvarp OUTP VSS {tank_extra:.4g}f", f"Cvarn OUTN VSS {tank_extra:.4g}f"]
     text, count = re.subn(r"^\.ends\b", "\n".join(lines) + "\n.ends", netlist_text, count=1, flags=re.MULTILINE)
     if count != 1:
         raise CharacterisedError("the netlist has no .ends")
+
+    # a netlist of another bank would leave the extras on nodes of their own
+    nodes = set(re.findall(r"\S+", netlist_text))
+    missing = [node for cell in vco.bank_cells() for node in (cell["X"], cell["Y"]) if node not in nodes]
+    if missing:
+        raise CharacterisedError(f"the netlist has no switch node {missing[0]}; it does not hold the drawn bank")
     return text
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import tech
-from .prims import bank4, bankhalf, mim
+from .prims import bank4, bankhalf, mim, tunebias
 
 GRID_NM = tech.GRID_NM
 ACCUMULATION_PREFIX = "varacc_"
@@ -22,6 +22,7 @@ STACK = ["Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3
          "Metal5", "TopVia1", "TopMetal1", "Vmim"]
 LABELLED = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 MIM_ROLES = {"C": "active", "CD": "dummy"}
+TILE = "vco"
 BANK_BITS = {f"bit{bit}": f"B{bit}" for bit in range(bank4.BITS)}
 
 
@@ -83,7 +84,7 @@ def groups_of(name):
         return {"array": MIM_ROLES}
     if name.startswith((bank4.NAME_PREFIX, bankhalf.NAME_PREFIX)):
         return {"bits": BANK_BITS}
-    if name.startswith(("swcell_", "varpmos_", ACCUMULATION_PREFIX)):
+    if name.startswith(("swcell_", "varpmos_", ACCUMULATION_PREFIX, tunebias.NAME_PREFIX)):
         return {}
     if name.startswith(RINGED_PREFIX):
         size = ringed_size(name)
@@ -184,6 +185,62 @@ class Extraction:
         for sliver in slivers.each():
             names |= self.net_names(self.diffusion, sliver.bbox().center())
         return names
+
+
+class Window:
+    """An extraction seen through one block's box: only the gates and MIM units inside it, the nets of the whole."""
+
+    def __init__(self, extraction, box):
+        area = db.Region(box)
+        self.whole = extraction
+        self.l2n = extraction.l2n
+        self.diffusion = extraction.diffusion
+        self.gate = extraction.gate.inside(area)
+        self.regions = dict(extraction.regions)
+        self.regions["MIM"] = extraction.regions["MIM"].merged().inside(area)
+
+    def net_names(self, layer, point):
+        return self.whole.net_names(layer, point)
+
+    def side_nets(self, gate):
+        return self.whole.side_nets(gate)
+
+
+def tail_net(window, reference="IBIAS", supply="VDD"):
+    """The net the mirror's output fingers drive: the commonest one beside a finger that is neither the
+    reference's nor the supply's, for a tile where that net carries no label."""
+    counts = {}
+    for gate in window.gate.each():
+        nets = window.side_nets(gate)
+        if reference in nets:
+            continue
+        for net in nets - {supply}:
+            counts[net] = counts.get(net, 0) + 1
+    if not counts:
+        return None
+    return max(sorted(counts), key=lambda net: counts[net])
+
+
+def check_tile(report, extraction):
+    """Each block's common-centroid groups, judged on the tile's own layout inside the block's box."""
+    from . import tile
+
+    try:
+        blocks = tile.centroid_groups()
+    except (ValueError, RuntimeError) as error:
+        report.add("centroid", FAIL, f"the tile's blocks could not be placed: {error}")
+        return
+    for name, box, groups in blocks:
+        window = Window(extraction, db.Box(*box))
+        sub = Report(path=report.path, cell=f"{report.cell} {name}")
+        for group, roles in groups.items():
+            if roles == BANK_BITS:
+                roles = BANK_BITS
+            elif roles.get("MT") == "TAIL":
+                roles = dict(roles, MT=tail_net(window) or "TAIL")
+            check_centroids(sub, window, {group: roles})
+        for finding in sub.findings:
+            report.add(finding.check, finding.status, f"{name}: {finding.text}")
 
 
 def centroid(polygons):
@@ -498,9 +555,12 @@ def check_file(path, records=True):
         report.add("devices", FAIL, "no MOS gate and no MIM unit found")
         return report
 
-    groups = groups_of(top.name)
-    record = generator_record(top.name) if records and groups else None
-    check_centroids(report, extraction, groups, record)
+    if top.name == TILE:
+        check_tile(report, extraction)
+    else:
+        groups = groups_of(top.name)
+        record = generator_record(top.name) if records and groups else None
+        check_centroids(report, extraction, groups, record)
     check_rings(report, extraction, asked_gap(top.name))
     check_wells(report, extraction)
     return report

@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -8,7 +9,7 @@ import klayout.db as db
 
 from . import build, characterised, pcells, tech, vco
 from .models import inductor
-from .prims import bank4, mirror, pairs, rings
+from .prims import bank4, bankhalf, mirror, pairs, rings, tunebias
 
 CHARACTERISED = Path("design/characterised.toml")
 
@@ -20,16 +21,19 @@ BLOCK_GAP = 2.0
 EDGE = 1.0
 PIN_SIZE = 2.0
 
-# The bank is split into two halves of 2 columns and 4 rows, one on each side of the core. Its switch cell may
-# grow by 20 % in height when the bias of its off nodes changes, so each half keeps that room below it.
-HALF_COLUMNS = 2
-HALF_ROWS = 4
-COLUMN_GAP = bank4.RING_GAP_NM / 1000
-BANK_GROWTH = 1.2
+# block origins sit on the Metal2 to Metal5 track pitch, so that the router's wires meet their pins on tracks
+TRACK = 0.41
 
-PIN_X = {"VTUNE": -85.0, "B3": -65.0, "B2": -55.0, "B1": -45.0, "B0": -35.0, "IBIAS": 0.0,
-         "VSS": 40.0, "VDD": 55.0}
-PIN_METAL = {"VTUNE": "Metal2", "B0": "Metal3", "B1": "Metal3", "B2": "Metal3", "B3": "Metal3", "IBIAS": "Metal2",
+# buses of the routing channel under the tail mirror, top first, on Metal4
+CHANNEL_NETS = ("VSS", "VDD", "B3", "B2", "B1", "B0", "VTUNE", "VG")
+CHANNEL_PITCH = 2.0
+BIAS_ROOM = 8.0
+# blocks that carry no tank current stand apart from the mirrored core, in their own ring
+APART = ("varactor bias",)
+
+PIN_X = {"VTUNE": -75.0, "B3": -65.0, "B2": -55.0, "B1": -45.0, "B0": -40.0, "IBIAS": 0.0,
+         "VSS": 45.0, "VDD": 55.0}
+PIN_METAL = {"VTUNE": "Metal3", "B0": "Metal3", "B1": "Metal3", "B2": "Metal3", "B3": "Metal3", "IBIAS": "Metal3",
              "VSS": "Metal3", "VDD": "Metal3", "OUTP": "TopMetal1", "OUTN": "TopMetal1"}
 
 # tank capacitance states: bank code and the varactor's VTUNE index (0.3, 0.6, 0.9 V)
@@ -47,6 +51,7 @@ class Block:
     cell: str
     box: tuple
     mirrored: bool = False
+    origin: tuple = None
 
 
 @dataclass(frozen=True)
@@ -75,6 +80,7 @@ class Plan:
     pins: tuple
     taps: tuple
     leads: inductor.TileLeads
+    channel: tuple = ()
 
     @property
     def area(self):
@@ -95,8 +101,9 @@ def cell_names(design):
         "nmos": rings.cell_name("ptap", pair("nmos", nmos)),
         "tail": rings.cell_name("nwell", mirror.cell_name(int(tail["units"]), tail["unit_width"] / tail["fingers"],
                                                           tail["length"], int(tail["reference_units"]))),
-        "bank": bank4.cell_name(),
+        "bank": bankhalf.NAME_PREFIX,
         "varactor": characterised.design_cells(design)["varactor"],
+        "bias": tunebias.NAME_PREFIX,
     }
 
 
@@ -131,10 +138,14 @@ def measure(design):
         layout, cell, _ = build.layout_of(name)
         sizes[kind] = {"cell": name, "box": _box(cell), "pins": _labels(layout, cell)}
         if kind == "bank":
-            rows = sorted(instance.dtrans.disp.y for instance in cell.each_inst())
-            if len(rows) != CODES:
-                raise FloorplanError(f"{name} has {len(rows)} rows instead of {CODES}")
-            sizes[kind]["pitch"] = (rows[-1] - rows[0]) / (len(rows) - 1)
+            # in each column the OUTN spine is the left one and the OUTP spine the right one
+            spines = sorted((shape.bbox() for shape in db.Region(cell.begin_shapes_rec(
+                pcells.layer_index(layout, "TopMetal1"))).merged().each()), key=lambda box: box.left)
+            if len(spines) != 4:
+                raise FloorplanError(f"{name} has {len(spines)} TopMetal1 spines instead of 4")
+            sizes[kind]["spines"] = {"OUTN": [spines[i].center().x * layout.dbu for i in (0, 2)],
+                                     "OUTP": [spines[i].center().x * layout.dbu for i in (1, 3)]}
+            sizes[kind]["spine_y"] = (spines[0].bottom * layout.dbu, spines[0].top * layout.dbu)
 
     # the coil, as the kit's PCell draws it at the design's geometry
     coil = design["inductor"]
@@ -158,10 +169,21 @@ def measure(design):
     return sizes
 
 
+def _outward(value):
+    """value rounded away from zero to the track pitch."""
+    steps = value / TRACK
+    steps = math.ceil(steps - 1e-9) if steps > 0 else math.floor(steps + 1e-9)
+    return round(steps * TRACK, 3)
+
+
 def _centred(name, size, top, mirrored=False):
+    """A block centred on the axis with its top at top; a mirrored one has its origin at -x."""
     left, bottom, right, top_edge = size["box"]
     width, height = right - left, top_edge - bottom
-    return Block(name, size["cell"], (-width / 2, top - height, width / 2, top), mirrored)
+    shift_x = -(left + right) / 2
+    shift_y = top - top_edge
+    origin = (-shift_x if mirrored else shift_x, shift_y)
+    return Block(name, size["cell"], (-width / 2, top - height, width / 2, top), mirrored, origin)
 
 
 def _mirror(box):
@@ -192,40 +214,41 @@ def place(sizes, leads):
         blocks.append(block)
         taps.append(Tap(block.name, kind, -reach, (block.box[1] + block.box[3]) / 2, 1.0))
 
-    # bank halves beside the core; each column has its own side's plates towards the axis, and the far
-    # plates of the other side cross over
+    # bank halves beside the core, the left one as drawn with its OUTP spines towards the axis, the right one
+    # its mirror image; each column is a tap at the middle of its spine and carries a quarter of the bank
     bank = sizes["bank"]
     left, bottom, right, top_edge = bank["box"]
-    column = right - left
-    half_height = (top_edge - bottom - (CODES - HALF_ROWS) * bank["pitch"]) * BANK_GROWTH
-    _, reach = _axis(bank)
-    inner = pmos.box[2] + BLOCK_GAP
-    right_half = (inner, top - half_height, inner + HALF_COLUMNS * column + (HALF_COLUMNS - 1) * COLUMN_GAP, top)
-    blocks.append(Block("bank, left half", bank["cell"], _mirror(right_half), True))
-    blocks.append(Block("bank, right half", bank["cell"], right_half))
-    middle = top - half_height / 2
-    for index in range(HALF_COLUMNS):
-        centre = inner + column / 2 + index * (column + COLUMN_GAP)
-        share = 1 / (2 * HALF_COLUMNS)
-        taps.append(Tap(f"bank, left half, column {index + 1}", "bank", -(centre - reach), middle, share))
-        taps.append(Tap(f"bank, right half, column {index + 1}", "bank", centre + reach, middle, share))
+    shift_x = _outward(-(pmos.box[2] + BLOCK_GAP) - right)
+    shift_y = _outward(top - top_edge)
+    left_half = (left + shift_x, bottom + shift_y, right + shift_x, top_edge + shift_y)
+    blocks.append(Block("bank, left half", bank["cell"], left_half, origin=(shift_x, shift_y)))
+    blocks.append(Block("bank, right half", bank["cell"], _mirror(left_half), True, origin=(-shift_x, shift_y)))
+    middle = (bank["spine_y"][0] + bank["spine_y"][1]) / 2 + shift_y
+    outp, outn = bank["spines"]["OUTP"], bank["spines"]["OUTN"]
+    for index, (near, far) in enumerate(zip(sorted(outp, reverse=True), sorted(outn, reverse=True))):
+        taps.append(Tap(f"bank, left half, column {2 - index}", "bank", near + shift_x, middle, 0.25))
+        taps.append(Tap(f"bank, right half, column {2 - index}", "bank", -(far + shift_x), middle, 0.25))
 
     # varactors outside the bank, each tank pin towards the axis
     var = sizes["varactor"]
     left, bottom, right, top_edge = var["box"]
-    inner = right_half[2] + BLOCK_GAP
-    right_var = (inner, top - (top_edge - bottom), inner + right - left, top)
+    shift_x = _outward(left_half[0] - BLOCK_GAP + left)
+    shift_y = _outward(top - top_edge)
+    left_var = (shift_x - right, bottom + shift_y, shift_x - left, top_edge + shift_y)
+    blocks.append(Block("varactor, OUTP", var["cell"], left_var, True, origin=(shift_x, shift_y)))
+    blocks.append(Block("varactor, OUTN", var["cell"], _mirror(left_var), origin=(-shift_x, shift_y)))
     pin_x, pin_y = var["pins"]["TANK"]
-    blocks.append(Block("varactor, OUTP", var["cell"], _mirror(right_var), True))
-    blocks.append(Block("varactor, OUTN", var["cell"], right_var))
-    taps.append(Tap("varactor, OUTP", "varactor", -(inner + pin_x - left), top - (top_edge - pin_y), 1.0))
+    taps.append(Tap("varactor, OUTP", "varactor", shift_x - pin_x, pin_y + shift_y, 1.0))
 
-    # tail below the rest
+    # tail below the rest, then the routing channel
     lowest = min(block.box[1] for block in blocks)
     blocks.append(_centred("tail mirror", sizes["tail"], lowest - BLOCK_GAP))
+    channel_top = blocks[-1].box[1] - BLOCK_GAP
+    channel = tuple((net, _outward(channel_top - CHANNEL_PITCH * (index + 0.5)))
+                    for index, net in enumerate(CHANNEL_NETS))
 
-    # p-tap ring round every block, tile edges
-    inner_box = (min(b.box[0] for b in blocks) - RING_CLEARANCE, min(b.box[1] for b in blocks) - RING_CLEARANCE,
+    # p-tap ring round every block and the channel, tile edges
+    inner_box = (min(b.box[0] for b in blocks) - RING_CLEARANCE, channel[-1][1] - CHANNEL_PITCH,
                  max(b.box[2] for b in blocks) + RING_CLEARANCE, max(b.box[3] for b in blocks) + RING_CLEARANCE)
     outer_box = (inner_box[0] - RING_WIDTH, inner_box[1] - RING_WIDTH, inner_box[2] + RING_WIDTH,
                  inner_box[3] + RING_WIDTH)
@@ -233,12 +256,22 @@ def place(sizes, leads):
     half_width = max(max(abs(x) for x, _ in keep_out), outer_box[2] + EDGE)
     tile = (-half_width, outer_box[1] - EDGE, half_width, max(y for _, y in keep_out))
 
+    # the varactors' bias outside the ring on the left, its foot level with the channel's top, with room for
+    # its four lines down to the channel
+    if "bias" in sizes:
+        left, bottom, right, top_edge = sizes["bias"]["box"]
+        shift_x = _outward(outer_box[0] - BIAS_ROOM - right)
+        shift_y = _outward(channel_top - bottom)
+        blocks.append(Block("varactor bias", sizes["bias"]["cell"],
+                            (left + shift_x, bottom + shift_y, right + shift_x, top_edge + shift_y),
+                            origin=(shift_x, shift_y)))
+
     # pins on the bottom edge, OUTP and OUTN under the leads
     centres = dict(PIN_X, OUTP=-(leads.spacing + leads.width) / 2, OUTN=(leads.spacing + leads.width) / 2)
     pins = tuple(Pin(name, PIN_METAL[name], (x - PIN_SIZE / 2, tile[1], x + PIN_SIZE / 2, tile[1] + PIN_SIZE))
                  for name, x in sorted(centres.items(), key=lambda item: item[1]))
     return Plan(tile=tile, keep_out=keep_out, ports=sizes["coil"]["ports"], blocks=tuple(blocks),
-                ring=(outer_box, inner_box), pins=pins, taps=tuple(taps), leads=leads)
+                ring=(outer_box, inner_box), pins=pins, taps=tuple(taps), leads=leads, channel=channel)
 
 
 def _overlap(first, second, gap=0.0):
@@ -270,6 +303,12 @@ def check(plan):
     for block in plan.blocks:
         if not (keep_out & _box_region(block.box)).is_empty():
             problems.append(f"{block.name} lies within {IND_CLEARANCE:g} um of the coil's IND outline")
+        if block.name in APART:
+            if _overlap(block.box, ring):
+                problems.append(f"{block.name} overlaps the tile's ring")
+            if not _inside(block.box, plan.tile, EDGE):
+                problems.append(f"{block.name} is not {EDGE:g} um inside the tile")
+            continue
         if not _inside(block.box, inner, RING_CLEARANCE):
             problems.append(f"{block.name} is not {RING_CLEARANCE:g} um inside the tile's ring")
         image = _mirror(block.box)

@@ -116,7 +116,7 @@ def study(overrides, names, benches, jobs, out, parasitics=None):
     netlist = vco.build(design, out / "netlist")
     if parasitics:
         figures = tomllib.loads(Path(parasitics).read_text())
-        netlist.write_text(characterised.overlay(netlist.read_text(), figures, int(design["bank"]["bits"])))
+        netlist.write_text(characterised.overlay(netlist.read_text(), figures))
     netlists = [out / "netlist" / "inductor2.lib", netlist]
     table = all_points()
     work = [(bench, name, table[name], netlists, out / f"{bench}_{name}") for name in names for bench in benches]

@@ -10,6 +10,7 @@ import tomllib
 from pathlib import Path
 
 from . import tech
+from .prims import bank4, bankhalf, switch
 
 DESIGN = Path("design/vco.toml")
 PORTS = ("VDD", "VSS", "OUTP", "OUTN", "VTUNE", "B0", "B1", "B2", "B3", "IBIAS")
@@ -30,9 +31,9 @@ SECTIONS = {
     "core.nmos": ("width", "length", "fingers"),
     "core.pmos": ("width", "length", "fingers"),
     "tail": ("unit_width", "length", "fingers", "units", "reference_units"),
-    "bank": ("bits", "unit_side", "switch_width", "switch_length", "switch_fingers", "bias_width", "bias_top_length",
-             "bias_bottom_length", "inverter_pmos_width", "inverter_nmos_width", "inverter_length", "pulldown_width",
-             "pulldown_length"),
+    "bank": ("bits", "unit_side", "half_side", "quarter_side", "switch_width", "switch_length", "switch_fingers",
+             "bias_width", "bias_top_length", "bias_bottom_length", "inverter_pmos_width", "inverter_nmos_width",
+             "inverter_length", "pulldown_width", "pulldown_length"),
     "varactor": ("coupling_side", "width", "length", "fingers", "bias_width", "bias_length", "divider_width",
                  "divider_top_length", "divider_bottom_length", "divider_cap_side", "tune_cap_side", "rfmode"),
     "leads": ("metal", "width", "spacing", "length"),
@@ -258,34 +259,82 @@ def schematic(design):
     sheet.device("cap_cmim", 1400, 700, {"name": "CT", "model": "cap_cmim", "w": cap, "l": cap, "m": 1,
                                          "spiceprefix": "X"}, {"c0": "VTUNE", "c1": "VSS"})
 
-    # bank: bit k is 2^k units, each a MIM on either side of an nmos switch; each switch node sits on a divider
-    # from the bit's inverse to VSS, so it is pulled low with the switch on and held near 0.6 VDD with it off
-    unit = _um(bank["unit_side"])
-    for bit in range(int(bank["bits"])):
-        count = 2 ** bit
-        x, control, inverse, nodes = 1300 + 700 * bit, f"B{bit}", f"NB{bit}", {"X": f"X{bit}", "Y": f"Y{bit}"}
-        cap = {"model": "cap_cmim", "w": unit, "l": unit, "m": count, "spiceprefix": "X"}
-        sheet.device("cap_cmim", x, -200, dict(name=f"CP{bit}", **cap), {"c0": "OUTP", "c1": nodes["X"]})
-        sheet.device("cap_cmim", x + 200, -200, dict(name=f"CN{bit}", **cap), {"c0": "OUTN", "c1": nodes["Y"]})
-        sheet.device("sg13_lv_nmos", x + 100, 0,
-                     _mos("sg13_lv_nmos", bank["switch_width"], bank["switch_length"], bank["switch_fingers"],
-                          f"MS{bit}", count), {"D": nodes["X"], "G": control, "S": nodes["Y"], "B": "VSS"})
-        sheet.device("sg13_lv_pmos", x + 500, -400,
-                     _mos("sg13_lv_pmos", bank["inverter_pmos_width"], bank["inverter_length"], 1, f"MIP{bit}"),
-                     {"D": inverse, "G": control, "S": "VDD", "B": "VDD"})
-        sheet.device("sg13_lv_nmos", x + 500, -200,
-                     _mos("sg13_lv_nmos", bank["inverter_nmos_width"], bank["inverter_length"], 1, f"MIN{bit}"),
-                     {"D": inverse, "G": control, "S": "VSS", "B": "VSS"})
-        for row, side in enumerate("XY"):
-            y = 300 + 300 * row
-            sheet.device("sg13_lv_nmos", x + 500, y,
-                         _mos("sg13_lv_nmos", bank["pulldown_width"], bank["pulldown_length"], 1, f"MD{side}{bit}",
-                              count), {"D": nodes[side], "G": control, "S": "VSS", "B": "VSS"})
-            sheet.device("rhigh", x + 100, y, _rhigh(f"RT{side}{bit}", bank["bias_width"], bank["bias_top_length"],
-                                                    count), {"P": inverse, "M": nodes[side]})
-            sheet.device("rhigh", x + 300, y, _rhigh(f"RB{side}{bit}", bank["bias_width"],
-                                                    bank["bias_bottom_length"], count), {"P": nodes[side], "M": "VSS"})
+    # bank: the tile's two bankhalf cells, each switch cell with its own switch nodes, pull-downs and dividers
+    # and each half with its own inverters, so that the netlist compares device for device with the layout
+    _bank(sheet, bank, 1300, 1200)
     return sheet
+
+
+# the tile's halves: the left as drawn, the right mirrored with its tank nets exchanged
+HALVES = {"L": {"OUTP": "OUTP", "OUTN": "OUTN"}, "R": {"OUTP": "OUTN", "OUTN": "OUTP"}}
+
+
+def bank_cells():
+    """Every switch cell of the bank in the order the sheet draws them, with its half, bit, index within the bit
+    and half, kind, own switch nodes and the tank nets its OUTP and OUTN plates meet."""
+    cells = []
+    for half, tanks in HALVES.items():
+        counts = {bit: 0 for bit in range(bankhalf.BITS)}
+        for bits in bankhalf.PLACEMENT:
+            for bit in bits:
+                index = counts[bit]
+                counts[bit] += 1
+                cells.append({"half": half, "bit": bit, "index": index, "kind": bankhalf.KINDS[bit],
+                              "suffix": f"{bit}_{index}_{half}", "X": f"X{bit}_{index}_{half}",
+                              "Y": f"Y{bit}_{index}_{half}", "NB": f"NB{bit}_{half}", **tanks})
+    return cells
+
+
+def bank_sizes(bank):
+    """Sizes of the bank's devices from the generators that draw them: each kind's switch cell, the dividers, the
+    pull-downs and the inverters."""
+    # the generators read a design file, so the design's own [bank], overrides and all, is written out for them
+    with tempfile.TemporaryDirectory(prefix="opaltank-bank-") as folder:
+        path = Path(folder) / "vco.toml"
+        path.write_text("[bank]\n" + "".join(f"{key} = {value!r}\n" for key, value in bank.items()))
+        try:
+            units = {kind: switch.parse_name(name) for kind, name in bankhalf.unit_names(path).items()}
+            return units, switch.bias_sizes(path), switch.pulldown_sizes(path), bank4.inverter_sizes(path)
+        except ValueError as error:
+            raise DesignError(str(error).replace(f"{path}: ", "")) from None
+
+
+def _bank(sheet, bank, left, top):
+    units, bias, pulldown, inverter = bank_sizes(bank)
+    cells = bank_cells()
+    for row, cell in enumerate(cells):
+        unit, suffix, control, inverse = units[cell["kind"]], cell["suffix"], f"B{cell['bit']}", cell["NB"]
+        x, y = left, top + 300 * row
+        side = _um(unit["side"])
+        plates = (("CP", cell["OUTP"], cell["X"]), ("CN", cell["OUTN"], cell["Y"]))
+        for column, (name, tank, node) in enumerate(plates):
+            sheet.device("cap_cmim", x + 300 * column, y, {"name": f"{name}{suffix}", "model": "cap_cmim", "w": side,
+                                                           "l": side, "m": 1, "spiceprefix": "X"},
+                         {"c0": tank, "c1": node})
+        sheet.device("sg13_lv_nmos", x + 600, y,
+                     _mos("sg13_lv_nmos", unit["width"], unit["length"], unit["fingers"], f"MS{suffix}"),
+                     {"D": cell["X"], "G": control, "S": cell["Y"], "B": "VSS"})
+        for index, side in enumerate("XY"):
+            node, x0 = cell[side], x + 900 + 900 * index
+            sheet.device("sg13_lv_nmos", x0, y,
+                         _mos("sg13_lv_nmos", pulldown["width"], pulldown["length"], 1, f"MD{side}{suffix}"),
+                         {"D": node, "G": control, "S": "VSS", "B": "VSS"})
+            sheet.device("rhigh", x0 + 300, y, _rhigh(f"RT{side}{suffix}", bias["width"], bias["top"]),
+                         {"P": inverse, "M": node})
+            sheet.device("rhigh", x0 + 600, y, _rhigh(f"RB{side}{suffix}", bias["width"], bias["bottom"]),
+                         {"P": node, "M": "VSS"})
+
+    # each half's inverters, one a bit
+    for row, half in enumerate(HALVES, len(cells)):
+        y = top + 300 * row
+        for bit in range(bankhalf.BITS):
+            control, inverse, x = f"B{bit}", f"NB{bit}_{half}", left + 600 * bit
+            sheet.device("sg13_lv_pmos", x, y,
+                         _mos("sg13_lv_pmos", inverter["pmos"], inverter["length"], 1, f"MIP{bit}_{half}"),
+                         {"D": inverse, "G": control, "S": "VDD", "B": "VDD"})
+            sheet.device("sg13_lv_nmos", x + 300, y,
+                         _mos("sg13_lv_nmos", inverter["nmos"], inverter["length"], 1, f"MIN{bit}_{half}"),
+                         {"D": inverse, "G": control, "S": "VSS", "B": "VSS"})
 
 
 PIN_ORDER = {"sg13_lv_nmos": ("D", "G", "S", "B"), "sg13_lv_pmos": ("D", "G", "S", "B"), "cap_cmim": ("c0", "c1"),
@@ -381,8 +430,6 @@ def main(argv=None):
         xschem_netlist(out / "vco.sch", out / "vco.spice")
 
         # the bank alone, from the netlist its layout generator draws
-        from .prims import bank4
-
         sheet_of(bank4.schematic("bank4")).write(out / "bank4.sch")
         xschem_netlist(out / "bank4.sch", out / "bank4.spice")
     except (DesignError, RuntimeError) as error:

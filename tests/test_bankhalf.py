@@ -10,9 +10,9 @@ from opaltank.prims import bank4, bankhalf
 
 ROOT = Path(__file__).resolve().parents[1]
 BANK = tomllib.loads((ROOT / "design" / "vco.toml").read_text())["bank"]
-HALF_UNIT = "swcell_s3745_w6000_f2_l130"
-QUARTER_UNIT = "swcell_s2650_w3000_f2_l130"
-SIDES = {3: "5.3u", 2: "5.3u", 1: "3.745u", 0: "2.65u"}
+HALF_UNIT = "swcell_s3845_w6000_f2_l130"
+QUARTER_UNIT = "swcell_s2805_w3000_f2_l130"
+SIDES = {3: "5.3u", 2: "5.3u", 1: "3.845u", 0: "2.805u"}
 SWITCH_PARTS = ("CP", "CN", "MDX", "MDY", "RTX", "RTY", "RBX", "RBY")
 
 
@@ -29,8 +29,8 @@ def labels(layout, cell):
     return found
 
 
-def write_design(tmp_path, **changes):
-    bank = dict(BANK, **changes)
+def write_design(tmp_path, drop=(), **changes):
+    bank = {key: value for key, value in dict(BANK, **changes).items() if key not in drop}
     body = "\n".join(f"{key} = {value!r}" for key, value in bank.items())
     path = tmp_path / "vco.toml"
     path.write_text(f"[bank]\n{body}\n")
@@ -87,6 +87,26 @@ def test_smaller_units_follow_the_design(tmp_path):
     with pytest.raises(ValueError, match="fingers"):
         bankhalf.half_unit_name(write_design(tmp_path, switch_fingers=6, switch_width=12.0))
     assert bankhalf.quarter_unit_name(write_design(tmp_path, switch_fingers=8, switch_width=12.0)) == QUARTER_UNIT
+
+
+def test_smaller_sides_default_to_their_share_of_the_area(tmp_path):
+    path = write_design(tmp_path, drop=("half_side", "quarter_side"))
+    assert bankhalf.half_unit_name(path) == "swcell_s3745_w6000_f2_l130"
+    assert bankhalf.quarter_unit_name(path) == "swcell_s2650_w3000_f2_l130"
+
+
+@pytest.mark.parametrize("key, value, match", [
+    ("half_side", 5.3, "under the unit"), ("half_side", 5.295, None), ("quarter_side", 0, "positive"),
+    ("quarter_side", 2.8025, "grid"), ("half_side", "3.8", "positive"),
+])
+def test_smaller_sides_at_or_past_their_limits(tmp_path, key, value, match):
+    path = write_design(tmp_path, **{key: value})
+    name = bankhalf.half_unit_name if key == "half_side" else bankhalf.quarter_unit_name
+    if match is None:
+        assert name(path).startswith(f"swcell_s{tech.nm(value)}_")
+    else:
+        with pytest.raises(ValueError, match=match):
+            name(path)
 
 
 @pytest.mark.parametrize("width, match", [(12.01, "does not quarter"), (12.02, "grid")])

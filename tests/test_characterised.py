@@ -63,8 +63,13 @@ def test_overlay_adds_a_capacitor_set_for_every_unit():
     netlist = (ROOT / "cells" / "vco.spice").read_text()
     text = characterised.overlay(netlist, FIGURES)
     added = [line for line in text.splitlines() if line.startswith("C")]
-    assert len(added) == 15 * 3 + 2
-    assert "Cacross3_7 X3 Y3 4.9f" in added
+    assert len(added) == 20 * 3 + 2
+    assert "Cacross3_3_R X3_3_R Y3_3_R 4.9f" in added
+    # the right half's plates meet the other tank nets
+    assert "Cmimp3_3_R OUTN X3_3_R 1.1f" in added
+    # half and quarter units take their share
+    assert "Cacross1_1_L X1_1_L Y1_1_L 2.45f" in added
+    assert "Cmimn0_0_R OUTP Y0_0_R 0.275f" in added
     assert text.index("Cvarn OUTN VSS 4.3f") < text.index(".ends")
 
 
@@ -78,6 +83,12 @@ def test_overlay_of_nothing_adds_nothing():
 def test_overlay_needs_an_ends():
     with pytest.raises(characterised.CharacterisedError, match="no .ends"):
         characterised.overlay(".subckt vco A B\n", FIGURES)
+
+
+def test_overlay_refuses_a_netlist_without_the_drawn_bank():
+    merged = ".subckt vco OUTP OUTN\nXCP3 OUTP X3 cap_cmim w=5.3u l=5.3u m=8\n.ends\n"
+    with pytest.raises(characterised.CharacterisedError, match="no switch node X3_0_L"):
+        characterised.overlay(merged, FIGURES)
 
 
 def test_the_committed_figures_name_the_design_cells():

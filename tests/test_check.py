@@ -513,3 +513,45 @@ def test_generated_cells_pass_and_agree_with_their_record(tmp_path, name):
     assert not report.failed and report.judged, report.lines()
     note = finding(report, "record").text
     assert " 0.0 nm off" in note or " 0.5 nm off" in note
+
+
+# the tile's blocks
+
+class _Gates:
+    def __init__(self, sides):
+        self.sides = sides
+
+    def each(self):
+        return iter(range(len(self.sides)))
+
+
+class _Window:
+    def __init__(self, sides):
+        self.gate = _Gates(sides)
+        self.sides = sides
+
+    def side_nets(self, gate):
+        return set(self.sides[gate])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tail_net_is_the_commonest_output_net_in_either_order(order):
+    sides = [{"IBIAS", "VDD"}] * 4 + [{"$7", "VDD"}] * 3 + [{"$9", "VDD"}] * 2
+    assert check.tail_net(_Window(sides[::order])) == "$7"
+
+
+def test_tail_net_of_reference_fingers_alone_is_none():
+    assert check.tail_net(_Window([{"IBIAS", "VDD"}, {"VDD"}])) is None
+
+
+def test_tile_whose_blocks_cannot_be_placed_fails(monkeypatch):
+    from opaltank import tile
+
+    def broken(design=None):
+        raise RuntimeError("no kit")
+
+    monkeypatch.setattr(tile, "centroid_groups", broken)
+    report = check.Report(path="vco.gds", cell="vco")
+    check.check_tile(report, None)
+    assert report.failed
+    assert "could not be placed" in report.findings[0].text

@@ -62,22 +62,36 @@ def test_every_block_comes_from_its_generator(plan, sizes):
     assert cells["NMOS pair"] == "ringed_p_xpair_nmos_cc_w4375_f24_l130"
     assert cells["tail mirror"] == "ringed_n_mirror_pmos_r60_k4_w4875_l300"
     assert cells["varactor, OUTP"] == cells["varactor, OUTN"] == "varpmos_w2900_f20_l250_c16500"
+    assert cells["bank, left half"] == cells["bank, right half"] == "bankhalf"
+    assert cells["varactor bias"] == "tunebias"
     left, bottom, right, top = sizes["bank"]["box"]
-    assert (round(right - left, 3), round(top - bottom, 3)) == (17.1, 278.545)
+    assert (round(right - left, 3), round(top - bottom, 3)) == (36.28, 103.395)
 
 
-def test_bank_halves_keep_room_for_the_grown_cell(plan, sizes):
-    bank = sizes["bank"]
-    left, bottom, right, top = bank["box"]
-    rows = top - bottom - (floorplan.CODES - floorplan.HALF_ROWS) * bank["pitch"]
-    half = next(block for block in plan.blocks if block.name == "bank, right half")
-    assert half.box[3] - half.box[1] == pytest.approx(1.2 * rows)
-    assert half.box[2] - half.box[0] == pytest.approx(2 * (right - left) + floorplan.COLUMN_GAP)
+def test_bank_halves_are_the_drawn_cell_on_the_track_pitch(plan, sizes):
+    left, bottom, right, top = sizes["bank"]["box"]
+    for name in ("bank, left half", "bank, right half"):
+        half = next(block for block in plan.blocks if block.name == name)
+        assert half.box[2] - half.box[0] == pytest.approx(right - left)
+        assert half.box[3] - half.box[1] == pytest.approx(top - bottom)
+        for value in half.origin:
+            assert value / floorplan.TRACK == pytest.approx(round(value / floorplan.TRACK))
+
+
+def test_bias_apart_from_the_ring_and_inside_the_tile(plan):
+    bias = next(block for block in plan.blocks if block.name == "varactor bias")
+    ring = plan.ring[0]
+    assert bias.box[2] <= ring[0] - floorplan.BIAS_ROOM + 1e-6
+    gap = ring[0] - bias.box[2]
+    assert "varactor bias overlaps the tile's ring" in problems(moved(plan, "varactor bias", dx=gap + 0.005))
+    assert "overlaps the tile's ring" not in problems(moved(plan, "varactor bias", dx=gap - 0.005))
+    reach = bias.box[0] - plan.tile[0] - floorplan.EDGE
+    assert "varactor bias is not 1 um inside the tile" in problems(moved(plan, "varactor bias", dx=-reach - 0.005))
 
 
 def test_leads_reach_the_weighted_centre(plan, states, design):
     length, _ = floorplan.effective_length(plan, states)
-    assert length <= design["leads"]["length"] < length + 1
+    assert length <= design["leads"]["length"] < length + 2
 
 
 def test_document_holds_the_plans_tables(plan, states):

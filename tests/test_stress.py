@@ -59,12 +59,13 @@ def test_every_mos_of_the_schematic_with_its_nodes(tmp_path):
     shutil.copy(ROOT / "cells" / "vco.spice", tmp_path / "cells.spice")
     write_deck(tmp_path)
     found = stress.devices(tmp_path / "cells.spice", tmp_path / "run.sp")
-    assert len(found) == 28
+    # core, tail and varactors 8; each half 10 switch cells of 3 and 4 inverters of 2
+    assert len(found) == 8 + 2 * (10 * 3 + 4 * 2)
     by_name = {m.name: m for m in found}
     assert by_name["xdut.xmn1"] == stress.Mos("xdut.xmn1", "n", "outp", "outn", "0", "0")
-    assert by_name["xdut.xmip0"] == stress.Mos("xdut.xmip0", "p", "xdut.nb0", "b0", "vdd", "vdd")
-    assert by_name["xdut.xms0"] == stress.Mos("xdut.xms0", "n", "xdut.x0", "b0", "xdut.y0", "0")
-    assert by_name["xdut.xmdy3"] == stress.Mos("xdut.xmdy3", "n", "xdut.y3", "b3", "0", "0")
+    assert by_name["xdut.xmip0_r"] == stress.Mos("xdut.xmip0_r", "p", "xdut.nb0_r", "b0", "vdd", "vdd")
+    assert by_name["xdut.xms0_1_l"] == stress.Mos("xdut.xms0_1_l", "n", "xdut.x0_1_l", "b0", "xdut.y0_1_l", "0")
+    assert by_name["xdut.xmdy3_3_r"] == stress.Mos("xdut.xmdy3_3_r", "n", "xdut.y3_3_r", "b3", "0", "0")
     assert by_name["xdut.xmv1"] == stress.Mos("xdut.xmv1", "p", "vtune", "xdut.gvp", "vtune", "vtune")
 
 

@@ -53,7 +53,7 @@ def test_parasitics_go_into_the_study_netlist_only(tmp_path):
     root = Path(__file__).resolve().parent.parent
     study.study([], ["tt"], [], 1, tmp_path, parasitics=root / "design" / "characterised.toml")
     netlist = (tmp_path / "netlist" / "vco.spice").read_text()
-    assert "Cacross3_7 X3 Y3" in netlist
+    assert "Cacross3_3_R X3_3_R Y3_3_R" in netlist
     assert "Cacross" not in (root / "cells" / "vco.spice").read_text()
 
 

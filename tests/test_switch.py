@@ -261,12 +261,15 @@ def test_made_up_kit_is_refused(monkeypatch):
         switch.draw(pcells.new_layout(), **switch.parse_name(CELL))
 
 
-def test_schematic_is_the_vco_bit_zero():
+def test_schematic_is_the_vcos_first_full_unit():
     lines = (ROOT / "cells" / "vco.spice").read_text().splitlines()
-    names = ("XCP0", "XCN0", "XMS0", "XMDX0", "XRTX0", "XRBX0", "XMDY0", "XRTY0", "XRBY0")
-    bit = [line for line in lines if line.split()[0] in names]
-    renamed = [re.sub(r"\b(NB|[XYB])0\b", r"\1", line.replace(" m=1", "")) for line in bit]
-    renamed = [line.replace(line.split()[0], line.split()[0][:-1], 1) for line in renamed]
+    names = [f"X{name}3_0_L" for name in ("CP", "CN", "MS", "MDX", "RTX", "RBX", "MDY", "RTY", "RBY")]
+    nets = {"X3_0_L": "X", "Y3_0_L": "Y", "NB3_L": "NB", "B3": "B"}
+    renamed = []
+    for line in lines:
+        words = line.replace(" m=1", "").split()
+        if words and words[0] in names:
+            renamed.append(" ".join([words[0][:-len("3_0_L")]] + [nets.get(word, word) for word in words[1:]]))
     text = switch.schematic(CELL)
     assert text.splitlines()[0] == f".subckt {CELL} OUTP OUTN B NB VSS"
     assert [line for line in text.splitlines() if line.startswith("X")] == renamed

@@ -77,11 +77,16 @@ def test_netlist_holds_the_designed_devices(netlist):
     assert re.search(r"^\.subckt vco VDD VSS OUTP OUTN VTUNE B0 B1 B2 B3 IBIAS$", netlist, re.MULTILINE)
     # the inductor's substrate pin on VSS (design review R4)
     assert re.search(r"^XL1 OUTP OUTN VSS inductor2 ", netlist, re.MULTILINE)
-    for bit in range(4):
-        side = f"{design['bank']['unit_side']:g}u"
-        for name, tank in ((f"XCP{bit}", "OUTP"), (f"XCN{bit}", "OUTN")):
-            assert re.search(rf"^{name} {tank} \S+ cap_cmim w={side} l={side} m={2 ** bit}$", netlist, re.MULTILINE)
-        assert re.search(rf"^XMS{bit} X{bit} B{bit} Y{bit} VSS sg13_lv_nmos .* m={2 ** bit}$", netlist, re.MULTILINE)
+    # the bank drawn unit by unit, never merged
+    side = f"{design['bank']['unit_side']:g}u"
+    assert "XCP3_0_L OUTP X3_0_L cap_cmim w=5.3u l=5.3u m=1" in netlist
+    assert "XCN3_0_R OUTP Y3_0_R cap_cmim w=5.3u l=5.3u m=1" in netlist
+    assert f"XCP2_1_R OUTN X2_1_R cap_cmim w={side} l={side} m=1" in netlist
+    assert "XMS0_1_R X0_1_R B0 Y0_1_R VSS sg13_lv_nmos w=3u l=0.13u ng=2 m=1" in netlist
+    assert "XMIP3_R NB3_R B3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1" in netlist
+    bank = [line for line in netlist.splitlines() if re.match(r"^X\S+_[LR] ", line)]
+    assert len(bank) == 2 * (10 * 9 + 8)
+    assert all(re.search(r" m=1( |$)", line) for line in bank)
     # the varactor: gate coupled from the tank, drain, source and well on VTUNE, so that the gate's swing below
     # VSS does not add the supply across its oxide
     assert re.search(r"^XMV1 VTUNE GVP VTUNE VTUNE sg13_lv_pmos .* rfmode=1$", netlist, re.MULTILINE)
@@ -94,6 +99,46 @@ def test_netlist_holds_the_designed_devices(netlist):
     assert re.search(r"^XCT VTUNE VSS cap_cmim w=26u l=26u m=1$", netlist, re.MULTILINE)
     # no ideal element
     assert not re.search(r"^[RCLVIEGFH]\w* ", netlist, re.MULTILINE | re.IGNORECASE)
+
+
+def _half_of(line, half):
+    """A bankhalf netlist line as the VCO's sheet writes it for one half."""
+    words = line.split()
+    nets = [f"{word}_{half}" if re.fullmatch(r"[XY]\d_\d+|NB\d", word) else vco.HALVES[half].get(word, word)
+            for word in words[1:]]
+    return " ".join([f"{words[0]}_{half}"] + nets)
+
+
+def test_bank_is_the_two_drawn_halves(netlist):
+    from opaltank.prims import bankhalf
+
+    drawn = [line for line in bankhalf.schematic("bankhalf").splitlines() if line.startswith("X")]
+    for half in ("L", "R"):
+        sheet = sorted(line.replace(" m=1", "") for line in netlist.splitlines()
+                       if re.match(rf"^X\S+_{half} ", line))
+        assert sheet == sorted(_half_of(line, half) for line in drawn)
+    # each half's own inverters, switch nodes and dividers, the bits and supplies shared
+    assert "XMIN0_L NB0_L B0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1" in netlist
+    switches = {line.split()[0] for line in netlist.splitlines() if line.startswith("XMS0_")}
+    assert switches == {"XMS0_0_L", "XMS0_1_L", "XMS0_0_R", "XMS0_1_R"}
+    assert len([line for line in netlist.splitlines() if line.startswith("XCP")]) == 20
+
+
+def test_bank_follows_the_designs_own_sizes():
+    design = vco.load(ROOT / "design" / "vco.toml", ["bank.bias_top_length=24", "bank.unit_side=6",
+                                                     "bank.quarter_side=3"])
+    lines = "\n".join(vco.schematic(design).lines)
+    assert "name=RTY1_1_R w=0.5u l=24u" in lines
+    assert "name=CP3_2_L model=cap_cmim w=6u l=6u" in lines
+    assert "name=CP0_0_L model=cap_cmim w=3u l=3u" in lines
+    assert "name=CP1_0_L model=cap_cmim w=3.845u l=3.845u" in lines
+
+
+def test_a_bank_the_halves_cannot_draw_fails():
+    # 12.01 um in 2 fingers halves into one finger, which the switch cell does not take
+    design = vco.load(ROOT / "design" / "vco.toml", ["bank.switch_fingers=2", "bank.switch_width=12.01"])
+    with pytest.raises(vco.DesignError, match="fingers must be even"):
+        vco.schematic(design)
 
 
 def test_bank_schematic_is_the_layout_generators_netlist(tmp_path):

@@ -15,7 +15,7 @@ class Generator:
 def generators():
     """Every primitive's generator, by the prefix of its cell names."""
     from .. import netlists
-    from . import bank4, bankhalf, mim, mirror, pairs, rings, switch, tankpair, varactor
+    from . import bank4, bankhalf, mim, mirror, pairs, rings, switch, tankpair, tunebias, varactor
 
     return [
         Generator("xpair_", pairs.parse_pair_name, pairs.cross_coupled_pair, netlists.cross_coupled_pair),
@@ -27,6 +27,7 @@ def generators():
         Generator(rings.NAME_PREFIX, rings.parse_name, rings.draw, rings.schematic),
         Generator(tankpair.NAME_PREFIX, tankpair.parse_name, tankpair.draw, tankpair.schematic, tankpair.BENCH_NAME,
                   tankpair.bench),
+        Generator(tunebias.NAME_PREFIX, tunebias.parse_name, tunebias.draw, tunebias.schematic),
         Generator(varactor.NAME_PREFIX, varactor.parse_name, varactor.draw, varactor.schematic, "varactor",
                   varactor.bench),
         Generator(varactor.ACCUMULATION_PREFIX, varactor.parse_accumulation_name, varactor.draw_accumulation,

@@ -38,13 +38,29 @@ def parse_name(name):
     return {}
 
 
-def half_unit_name(path=bank4.DESIGN):
-    """The switch cell of bit 1: half the unit's MIM area and half its switch in half the fingers.
+def _side(path, key, unit_side, default_nm):
+    """A smaller unit's MIM side: the design's [bank] key where it gives one, else default_nm."""
+    value = bank4._bank(path).get(key)
+    if value is None:
+        return default_nm
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < unit_side:
+        raise ValueError(f"{path}: [bank] {key} = {value!r} is not a positive side under the unit's {unit_side:g} um")
+    side = tech.nm(value)
+    if abs(value * 1000 - side) > 1e-6 or side % tech.GRID_NM:
+        raise ValueError(f"{path}: [bank] {key} = {value!r} is off the {tech.GRID_NM} nm grid")
+    return side
 
-    The side is rounded down to the grid, because the perimeter term makes a smaller MIM larger for its area.
+
+def half_unit_name(path=bank4.DESIGN):
+    """The switch cell of bit 1: half the unit's switch in half the fingers, and the MIM side [bank] half_side
+    gives, or half the unit's MIM area.
+
+    The default side is rounded down to the grid, because the perimeter term makes a smaller MIM larger for its
+    area.
     """
     unit = switch.parse_name(bank4.unit_name(path))
-    side = tech.GRID_NM * math.floor(tech.nm(unit["side"]) / math.sqrt(2) / tech.GRID_NM)
+    side = _side(path, "half_side", unit["side"],
+                 tech.GRID_NM * math.floor(tech.nm(unit["side"]) / math.sqrt(2) / tech.GRID_NM))
     width = tech.nm(unit["width"])
     if width % 2 or unit["fingers"] % 2:
         raise ValueError(f"{path}: the unit's switch ({unit['width']} um in {unit['fingers']} fingers) does not halve")
@@ -52,13 +68,15 @@ def half_unit_name(path=bank4.DESIGN):
 
 
 def quarter_unit_name(path=bank4.DESIGN):
-    """The switch cell of bit 0: a quarter of the unit's MIM area and a quarter of its switch.
+    """The switch cell of bit 0: a quarter of the unit's switch, and the MIM side [bank] quarter_side gives, or a
+    quarter of the unit's MIM area.
 
     The switch generator takes no fewer than 2 fingers, so the quarter's switch is always 2 fingers. Its fingers
     are as wide as the unit's only for a unit of 8 fingers, and half as wide for today's 4.
     """
     unit = switch.parse_name(bank4.unit_name(path))
-    side = tech.GRID_NM * math.floor(tech.nm(unit["side"]) / 2 / tech.GRID_NM)
+    side = _side(path, "quarter_side", unit["side"],
+                 tech.GRID_NM * math.floor(tech.nm(unit["side"]) / 2 / tech.GRID_NM))
     width = tech.nm(unit["width"])
     if width % 4:
         raise ValueError(f"{path}: the unit's switch ({unit['width']} um) does not quarter")
@@ -94,7 +112,8 @@ def _unit(layout, name):
     return dict(cell=cell, record=record, pins=pins, bbox=cell.bbox(),
                 activ=cell.bbox_per_layer(pcells.layer_index(layout, "Activ")),
                 gate=gate_contact(layout, cell, pins["B"]), inverse_y=pins["NB"].box.center().y,
-                ring=pins["VSS"].shape.bbox(), mim_twice=mim.bottom + mim.top)
+                ring=pins["VSS"].shape.bbox(), mim_twice=mim.bottom + mim.top,
+                mims=[polygon.bbox() for polygon in pcells.shapes_on(layout, cell, "MIM").each()])
 
 
 def _row_origins(units, track):
@@ -204,12 +223,23 @@ def draw(layout, name=None):
         path = [(TANK_LAYER, (axis + spine, ends[0])), (TANK_LAYER, (axis + spine, ends[1]))]
         record.routes += route.route_mirrored(cell, "OUTP", "OUTN", path, axis, TANK_CURRENT_MA)
 
-    # smaller units' plates stop short of the spine, so each plate is widened on TopMetal1 to take it in
+    # smaller units' plates stop short of the spine, so each plate is widened on TopMetal1 to take it in; where the
+    # spine's edge would pass within MIM.e of the smaller MIM, the TopMetal1 covers the MIM and that margin round it
+    margin = tech.rule_nm("Mim_e")
     for unit in placed:
         own = unit["unit"]["pins"]["OUTP"].box
         left, right = min(-own.right, spine - half_width), max(-own.left, spine + half_width)
         for x0, x1 in ((left, right), (-right, -left)):
             draw.box(TANK_LAYER, unit["x"] + x0, unit["y"] + own.bottom, unit["x"] + x1, unit["y"] + own.top)
+        for mim_box in unit["unit"]["mims"]:
+            low, high = -mim_box.right, -mim_box.left
+            near = spine if (low + high) > 0 else -spine
+            if low <= near - half_width and near + half_width <= high:
+                continue
+            x0 = min(low - margin, near - half_width)
+            x1 = max(high + margin, near + half_width)
+            draw.box(TANK_LAYER, unit["x"] + x0, unit["y"] + mim_box.bottom - margin, unit["x"] + x1,
+                     unit["y"] + mim_box.top + margin)
 
     # TopMetal2 bridges between the middle row and the one below, clear of every MIM: OUTP's outer spine to its
     # inner one, over the inner OUTN spine; OUTN's spines to the cell's right edge, over both OUTP spines.

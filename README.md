@@ -3,12 +3,12 @@
 opal-tank is a library of parameterised layout primitives for LC tanks on IHP SG13G2, written in Python on
 klayout.db. Every device is one of the kit's SG13_dev PCells. The primitives are sized for a 1.2 V complementary
 cross-coupled LC VCO near 5 GHz with a switched capacitor bank. Each primitive is laid out, extracted and
-characterised by `signoff run signoff/prims.toml`, and the VCO is drawn as an xschem schematic and signed off on
-that schematic.
+characterised by `signoff run signoff/prims.toml`. The VCO is drawn as an xschem schematic and laid out as one
+tile from the same primitives, clean in the kit's full DRC with density on and in LVS (see The VCO tile below).
 
-Three parts are not built yet: the charge pump (benches and layout), the VCO's layout and its extraction, and the
-steps bench (fixed-seed mismatch runs on the bank's code steps). Their rows in `signoff/pending` keep the
-configurations `vco` and `cp` open.
+Three parts are not built yet: the charge pump (benches and layout), the VCO's own extracted netlist, without which
+no row of the specification is judged on the tile, and the steps bench (fixed-seed mismatch runs on the bank's
+code steps). Their rows in `signoff/pending` keep the configurations `vco` and `cp` open.
 
 ## Set-up
 
@@ -73,11 +73,11 @@ The measured run above ended in `SIGNOFF PASS` for prims and `SIGNOFF OPEN` for 
 
 | command | what it does |
 |---|---|
-| `make gds` | writes `build/gds/CELL.gds` and `build/schematic/CELL.spice` for every cell of `signoff/prims.toml` and `signoff/varactor_acc.toml` |
+| `make gds` | writes `build/gds/CELL.gds` and `build/schematic/CELL.spice` for every cell of `signoff/prims.toml` and `signoff/varactor_acc.toml`, and the VCO tile: `build/tile/vco.gds` as drawn and `build/gds/vco.gds` filled |
 | `make decks` | rewrites the committed bench decks in `benches/` (all but `op.sp`) from the configurations |
 | `make netlists` | rewrites the committed `cells/*.sch`, `cells/*.spice` and `opaltank/models/inductor2.lib` from `design/vco.toml` |
-| `make rules` | the project's own script for the kit's LU.b and wide-line spacings, on every built cell |
-| `make check` | the GDS checker: common centroids, closed tap rings and no n-channel gate over NWell |
+| `make rules` | the project's own script for the kit's LU.b and wide-line spacings, on every built cell and the tile |
+| `make check` | the GDS checker: common centroids, closed tap rings and no n-channel gate over NWell, on every built cell and the tile |
 | `make balance` | the tank nets' capacitance balance on Magic's extraction of the tank pair, the design's switch cell and `bank4` |
 | `make full` | runs `signoff run` on `signoff/vco_full.toml`, the full characterisation, outside CI |
 | `make characterised` | regenerates the primitives' figures from the last prims run into `build/characterised.toml` and compares them with `design/characterised.toml` |
@@ -119,10 +119,13 @@ after a prims run and commit it.
 | `opaltank/rules.py` | the project's own script for the kit's LU.b and wide-line spacings (`make rules`), TopMetal2's exempt inside IND |
 | `opaltank/budget.py` | reads `doc/budget.rst` and fails when a run plans past 10 minutes or CI past 60 |
 | `opaltank/floorplan.py` | the VCO tile's floorplan: builds each block with its generator, places it, checks the plan and weighs the leads from the coil's ports (`doc/floorplan.rst`) |
+| `opaltank/tile.py` | the VCO tile drawn to the floorplan, and the measurement of its drawn leads (`doc/tile.rst`) |
+| `opaltank/fill.py` | the kit's own fill script run in place on a tile |
+| `opaltank/picture.py` | a PNG of a GDS with the kit's layer properties |
 | `design/vco.toml` | the VCO's sizes, chosen by the study in `doc/attempts.rst` |
 | `design/characterised.toml` | the primitives' extracted figures at tt, written by `python3 -m opaltank.characterised` |
 | `signoff/` | configurations, the locked limits and `pending` |
-| `doc/` | design review table (`design_review.rst`), the sizing attempts (`attempts.rst`), the tile's floorplan (`floorplan.rst`) and the CI time budget (`budget.rst`) |
+| `doc/` | design review table (`design_review.rst`), the sizing attempts (`attempts.rst`), the tile's floorplan (`floorplan.rst`), its layout (`tile.rst`, with the picture `vco_tile.png`) and the CI time budget (`budget.rst`) |
 
 ## Cross-coupled pairs
 
@@ -156,7 +159,8 @@ its extracted netlist at the five short-form corners, by its own deck in `benche
 | ringed cell | `ringed_p_xpair_nmos_cc_w2000_f8_l130`, `ringed_n_gleft3000_mirror_pmos_r16_w2000_l130` | the inner cell's | the inner cell in a p-tap guard ring on VSS (`p`) or an n-well guard ring on VDD (`n`), strapped to the inner cell's own ring, with a gap only where the name asks (`g` side and width) |
 | tank pair | `tankpair_w4375_f24_l130_s5300` | `OUTP OUTN S VSS BP BN` | a common-centroid NMOS pair and a cap_cmim on each side, wired to OUTP and OUTN by `route_mirrored` about the pair's axis |
 | bank | `bank4` | `OUTP OUTN B0 B1 B2 B3 VDD VSS` | 15 design switch cells in one column on the tank's axis, bit k of 2^k cells centred on the middle row, an inverter a bit making NB, OUTP and OUTN on TopMetal1 spines drawn by `route_mirrored`; its xschem schematic `cells/bank4.sch` is drawn from the generator's netlist |
-| bank half | `bankhalf` | `OUTP OUTN B0 B1 B2 B3 VDD VSS` | one half of the tile's bank: 2 columns of 5 switch cells, bits 3 and 2 in unit cells, bit 1 in 2 half units and bit 0 in 2 quarter units, every bit point-symmetric about the middle row, with its own inverters; the tile places it twice, once mirrored (Floorplan of the VCO tile, The bank) |
+| bank half | `bankhalf` | `OUTP OUTN B0 B1 B2 B3 VDD VSS` | one half of the tile's bank: 2 columns of 5 switch cells, bits 3 and 2 in unit cells, bit 1 in 2 half units and bit 0 in 2 quarter units sized for their share of the step (`half_side`, `quarter_side`), every bit point-symmetric about the middle row, with its own inverters; the tile places it twice, once mirrored (Floorplan of the VCO tile, The bank) |
+| varactor bias | `tunebias` | `VDD VG VTUNE VSS` | the varactors' gate-bias divider (two rhigh in a p-tap ring on VSS) with its cap_cmim, and VTUNE's decoupling cap_cmim, at the sizes of `design/vco.toml` [varactor], pins on the right edge |
 | accumulation varactor | `varacc_w2500_f10_l500` | `G W` | an nmos drawn in an n-well; in `signoff/varactor_acc.toml` only, where its LVS fails openly (design review R8) |
 
 The figures the sizing needs, at tt on the extracted netlists of `signoff run signoff/prims.toml` (2026-12-24):
@@ -176,8 +180,8 @@ VCO's ports are `VDD VSS OUTP OUTN VTUNE B0 B1 B2 B3 IBIAS`:
 a complementary cross-coupled core (sg13_lv_nmos and sg13_lv_pmos), a PMOS tail mirrored from the current drawn
 out of IBIAS, a binary bank of 4 bits of cap_cmim and sg13_lv_nmos series switches with their bias devices, a
 sg13_lv_pmos varactor on each tank net coupled through a cap_cmim, and the kit's inductor2 with its substrate pin
-on VSS, simulated by the lumped model. `signoff/vco.toml` holds the rows to this schematic (`layout = ""`) until
-the tile is laid out. To try a variant at chosen corners:
+on VSS, simulated by the lumped model. The bank is the tile's two bank halves, device for device. To try a
+variant at chosen corners:
 
     python3 -m opaltank.study --set varactor.coupling_side=15 --corners tt,slow_cold_low --jobs 2 --out /tmp/study
 
@@ -205,6 +209,28 @@ extracted netlist alike, and prints the worst device and terminal pair of each s
 with each passive corner, at 1.08 and 1.32 V and -40 and 125 C. Its tune bench is `benches/tune_full.sp`, which
 adds VTUNE 0.45 and 0.75 V for Kvco. It runs outside CI with `make full`, whose `signoff run
 signoff/vco_full.toml` took 34 minutes on 4 cores on 2026-12-24.
+
+## The VCO tile
+
+![The VCO tile](doc/vco_tile.png)
+
+`python3 -m opaltank.tile` draws the tile from `design/vco.toml` to the floorplan, and `python3 -m opaltank.fill`
+runs the kit's fill script on it; `make gds` does both. The coil is the kit's inductor2 PCell; below it sit the
+PMOS and NMOS pairs on the axis, a bank half and a varactor on each side, the tail mirror, a routing channel and,
+outside the tile's p-tap ring on the left, the varactors' bias. The picture leaves out the fill. OUTP and OUTN
+reach the core, bank and varactors on two TopMetal1 leads, 20 um wide and 10 um apart, with the pairs' stacks
+drawn by `route_mirrored` and the bank's far nets crossing on TopMetal2 (Layout of the VCO tile).
+
+| figure | value | from |
+|---|---|---|
+| DRC, the kit's full deck with density on | no violation | `signoff run signoff/vco.toml`, 2026-12-24 |
+| LVS | 213 devices and 10 ports match, the inductor2 as a three-terminal device | the same run |
+| drawn leads, capacitance-weighted | 65.0 um against the model's 65 um | `python3 -m opaltank.tile --leads build/gds/vco.gds` |
+| area | 430640 um2 with a 200 um fill border, 121364 um2 without, against 80000 (stretch row) | the same run |
+
+The border is there because the coil's no-fill octagon is over half of the bare tile, and the kit's fill can't
+lift the rest to the deck's global densities (Layout of the VCO tile, Fill and density). Magic can't extract the
+inductor2, so the spec rows on the tile wait for the project's own extracted netlist.
 
 ## The inductor model
 
