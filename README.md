@@ -34,18 +34,17 @@ a configuration (`python3 -m opaltank.benchpost`, `python3 -m opaltank.vco`) mus
 puts `.venv/bin` first on `PATH`. Outside make, call `.venv/bin/python3 -m opaltank.X` or activate the venv first.
 Delete `.venv` to install afresh.
 
-Run times on 2 cores, from `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a new clone of commit 74f351d
+Run times on 2 cores, from `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a new clone of commit d252987
 (2026-12-24), while other runs shared the machine:
 
 | step | wall time |
 |---|---|
-| `make test` (1184 passed, 3 xfailed) | 169 s, as pytest reports it |
-| all of `.ci/run` | 1125 s |
+| `make test` (1278 passed, 3 xfailed) | 338 s, as pytest reports it |
+| all of `.ci/run` | 598 s |
 
-The split of `make signoff` between its configurations was not timed in that run. In the earlier run of
-commit 6a79d7e, set-up took 20 s, prims 103 s, varactor_acc 11 s and `make characterised` 1 s; the vco
-configuration, whose benches have since grown, took 587 s then and 409 s on 4 cores alone for the schematic of
-attempt 7 (Sizing attempts of the VCO).
+The VCO's benches give no value on the tile until its own extracted netlist is built, so the vco configuration
+now takes about 2 minutes (DRC 27 s, LVS 28 s and the planted faults 38 s in that run). On the schematic, with the
+layout set aside, its spec check took 1144 s on 4 cores (Sizing attempts of the VCO, attempt 7).
 
 ## Results and verdicts
 
