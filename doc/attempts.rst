@@ -584,3 +584,10 @@ units add 4.9 fF across the tank at code 15 and 0.4 fF at code 0 (the sweep's fi
 (stretch) reads 160 to 690 MHz/V. The tile is drawn with these units (Layout of the VCO tile). With its layout in
 ``signoff/vco.toml``, signoff judges the rows only on the tile's extracted netlist, which is the next step, so these
 figures stand in ``signoff/pending`` as the schematic's.
+
+The full form on the same schematic (``signoff run`` of ``signoff/vco_full.toml`` with ``layout = ""``,
+2026-12-24, 5542 s for the spec check on 4 cores) holds every row at the 20 points but the overlap, which reads
+15.20 % at ss_cw, -40 C, 1.32 V against 13.84 % on the merged units. gm_rp is at least 2.230, f_min at most
+4.754 GHz at ss_cb, 125 C, 1.08 V and f_max at least 5.437 GHz; the gate oxide reaches 1.362 V and the junctions
+0.054 V. As before, the bare schematic lacks the extras that shrink the steps, and the overlap is judged on the
+extracted tile.

@@ -93,7 +93,7 @@ deleted from the result.
 
 The coil's no-fill octagon is 65059 um2, over half of the plan's tile of 121364 um2. The deck's global minimum
 densities (35 % of Activ and of each of Metal1 to Metal5, 15 % of GatPoly, 25 % of each top metal) are taken over
-the whole boundary, so on the bare tile the kit's fill can't reach them: Activ at 35 % would need 76 % of all
+the whole boundary, so on the bare tile the kit's fill can't reach them: Activ at 35 % would need 75 % of all
 the area outside the octagon, blocks included. Four layouts were measured with ``run_drc.py --density_only``
 (2026-12-24):
 
