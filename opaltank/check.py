@@ -234,6 +234,7 @@ def check_tile(report, extraction):
         window = Window(extraction, db.Box(*box))
         sub = Report(path=report.path, cell=f"{report.cell} {name}")
         for group, roles in groups.items():
+            # run as a script, this module is not the one the tile imports, so its groups are compared by value
             if roles == BANK_BITS:
                 roles = BANK_BITS
             elif roles.get("MT") == "TAIL":

@@ -35,13 +35,11 @@ class TileError(RuntimeError):
 
 @dataclass
 class TileRecord:
-    """What the tile drew: its blocks' names, cells and boxes (nm), and the points where the tank nets meet each
-    block, for the checker and the lead measurement."""
+    """What the tile drew: its blocks' names, cells and boxes (nm), and the router's records of its routes."""
 
     cell: str
     ports: list
     blocks: list = field(default_factory=list)
-    taps: list = field(default_factory=list)
     routes: list = field(default_factory=list)
 
 
@@ -131,7 +129,6 @@ class Tile:
                 path = [("Metal3", (x, y)), ("TopMetal1", (x, y))]
                 records = route.route_mirrored(self.cell, "OUTP", "OUTN", path, 0, TANK_CURRENT_MA, across=1)
                 self.record.routes += list(records)
-                self.record.taps.append((block, "OUTP", x, y))
 
     def _bridge(self, y, x_from, x_to, cuts_at):
         """A TopMetal2 bridge along y with TopVia2 cuts at each x of cuts_at."""
@@ -161,7 +158,6 @@ class Tile:
         y_left = port.center().y
         landing = self._landing(self.lead_boxes["OUTN"].center().x)
         self._bridge(y_left, port.left, landing[-1] + reach, landing)
-        self.record.taps.append(("bank, left half", "OUTN", landing[0], y_left))
 
         # the left half's own cuts on its far spines, mirrored onto the right half
         cut_x = sorted(box.center().x for box in self._boxes(child, "TopVia2", trans)
@@ -172,7 +168,6 @@ class Tile:
         y_right = 2 * self.bank_middle - y_left
         landing = self._landing(self.lead_boxes["OUTP"].center().x)
         self._bridge(y_right, far + reach, landing[0] - reach, landing + [start, far])
-        self.record.taps.append(("bank, right half", "OUTP", landing[-1], y_right))
 
     def _boxes(self, child, layer, trans):
         """Every shape's box of a kit layer in a block, in tile coordinates."""
@@ -196,7 +191,6 @@ class Tile:
         for sign in (1, -1):
             cuts = [sign * x for x in start + [spine] + landing]
             self._bridge(y, sign * (start[0] - reach), sign * (landing[-1] + reach), cuts)
-        self.record.taps.append(("varactor, OUTP", "OUTP", start[0], y))
 
     # low-frequency nets
 
@@ -271,10 +265,10 @@ class Tile:
             self.wire("Metal5", (feed, bus), (feed, self.edge_y(taps, feed, above=-10 ** 7)),
                       route.width_for("Metal5", SUPPLY_CURRENT_MA / 2))
             self.stack("VDD", (feed, bus), "Metal4", "Metal5", SUPPLY_CURRENT_MA / 2)
+            self.feeds.setdefault("VDD", []).append(feed)
             for metal in (taps, ring):
                 self.stack("VDD", (feed, self.edge_y(metal, feed, above=-10 ** 7)), "Metal1", "Metal5",
                            SUPPLY_CURRENT_MA / 2, across=4)
-        self.feeds.setdefault("VDD", []).extend([-x, x])
 
         # VSS: the NMOS pair's sources and taps down to the channel
         strap = self.pin_metal("NMOS pair", "S", "Metal3").bbox()
