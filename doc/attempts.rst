@@ -505,8 +505,8 @@ of each: gm_rp 2.219 at ss, wcs, -40 C, 1.08 V (target 2.2), f_min 4.740 GHz at 
 0.057 V. The short form with the same extras (``python3 -m opaltank.study --parasitics
 design/characterised.toml --jobs 4 --out /tmp/st/a7s``, 2026-12-24, before the two review changes) reads at tt
 gm_rp 5.19, f 4.553 to 5.469 GHz, overlap 59.7 % and 1.70 mA, and its four other corners are points of the
-table above. The gm_rp and f_max margins are 0.22 and 73 MHz over the limits, which the tile's extraction must
-not use up; the next issue measures that.
+table above. The gm_rp and f_max margins are 0.22 and 73 MHz over the limits, which the blocks' extracted netlists
+already use up for f_max.
 
 Pushing, a stretch row, is 39 to 846 MHz/V. The tail limits the core at the fast corners at 1.32 V, where it
 reads 39 to 159 MHz/V, but at 1.08 V and at the slow corners the tail is in triode and the core follows VDD, as

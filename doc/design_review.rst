@@ -471,3 +471,18 @@ Findings while repairing the benches
        5.06130 GHz over 30 to 40 ns in the test's run of 2026-12-24), and the uncorrected 5 ps run must read
        0.15 to 0.27 % low.
        ``tests/test_measure.py`` recovers a known frequency from trapezoidal phase steps, even and uneven.
+
+Findings on the blocks' extracted netlists
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - finding
+     - fix
+     - covered by
+   * - On the blocks' extracted netlists joined as the tile wires them, code 0 at VTUNE 0.3 V stays under
+       5.2 GHz at every corner, and the overlap fails at ss, wcs, -40 C, 1.32 V.
+     - None yet.
+     - The rows in ``signoff/pending``.

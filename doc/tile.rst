@@ -218,7 +218,7 @@ bridges, and the varactor at its plate's cuts. It weighs the paths by the same c
 The drawn lead, the longest weighted mean over the four tank states, is 65.0 um at code 15 and VTUNE 0.9 V,
 against the model's 65 um and the plan's 63.5 um (2026-12-24). The right half's columns are reached over the
 crossover and are longer than the plan's straight paths; the pairs' stacks and the varactor's bridge to the lead
-are shorter. The drawn leads are within 10 % of the model's, so the inductor model and the sizing study stand.
+are shorter. The drawn leads are within 10 % of the model's, so the inductor model stands.
 
 Checks
 ------
@@ -238,7 +238,9 @@ What is open
 Magic can't extract the kit's inductor2, so signoff's pex fails on the tile and every spec row, which a cell
 with a layout is judged on its extracted netlist, gives no value. The project's own extracted netlist, with the
 coil cut out and its model in place, is the next step; until then these items stand in ``signoff/pending``, and
-the rows on the schematic are run with the layout set aside (Sizing attempts of the VCO, attempt 7).
+the rows on the schematic are run with the layout set aside (Sizing attempts of the VCO, attempt 7). The sizing
+study's extras leave out the extracted capacitance of the pairs and the bank halves, and with that capacitance
+the top of the band fails.
 
 Times
 -----

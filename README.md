@@ -6,9 +6,10 @@ cross-coupled LC VCO near 5 GHz with a switched capacitor bank. Each primitive i
 characterised by `signoff run signoff/prims.toml`. The VCO is drawn as an xschem schematic and laid out as one
 tile from the same primitives, clean in the kit's full DRC with density on and in LVS (see The VCO tile below).
 
-Three parts are not built yet: the charge pump (benches and layout), the VCO's own extracted netlist, without which
-no row of the specification is judged on the tile, and the steps bench (fixed-seed mismatch runs on the bank's
-code steps). Their rows in `signoff/pending` keep the configurations `vco` and `cp` open.
+Three parts are not built yet: the charge pump (benches and layout), the steps bench (fixed-seed mismatch runs on
+the bank's code steps) and the VCO's own extracted netlist, without which no row of the specification is judged on
+the tile. On the blocks' extracted netlists, joined as the tile wires them, the top of the band already falls under
+5.2 GHz at every corner. The rows of these parts in `signoff/pending` keep the configurations `vco` and `cp` open.
 
 ## Set-up
 
